@@ -1,0 +1,133 @@
+* Namtick V_REF tap string with trim mux
+
+.subckt namtick_vref vdda vss trim0 trim1 trim2 ready readyb vref vpre_a vpre_c
+
+* String units
+* One unit is res_high_po w=1 l=8.06 (3.0 kOhm) and a segment is six units at l=54.2 (18.0 kOhm),
+* so every piece has the same width and a head share near 2%, and x keeps no temperature coefficient.
+* 295 units from vss to vdda: 98 below tap 0, one unit per tap step, 190 above tap 7 (2 uA at 1.8 V).
+* The taps span k = 0.4975 to 0.5526, around the null of the slow, typical and fast resistors.
+
+* bottom 98 units (xrb17 is two), vpre_a tap at 42 units (0.142 vdda, the hold node near its lock value)
+xrb1  vss    nb1    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb2  nb1    nb2    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb3  nb2    nb3    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb4  nb3    nb4    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb5  nb4    nb5    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb6  nb5    nb6    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb7  nb6    vpre_a vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb8  vpre_a nb8    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb9  nb8    nb9    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb10 nb9    nb10   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb11 nb10   nb11   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb12 nb11   nb12   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb13 nb12   nb13   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb14 nb13   nb14   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb15 nb14   nb15   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb16 nb15   nb16   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb17 nb16   tap0   vss sky130_fd_pr__res_high_po w=1 l=17.28
+
+* tap steps, one unit each (1.5% of k = x/(1-x) per step)
+xrs1 tap0 tap1 vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrs2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrs3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrs4 tap3 tap4 vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrs5 tap4 tap5 vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrs6 tap5 tap6 vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrs7 tap6 tap7 vss sky130_fd_pr__res_high_po w=1 l=8.06
+
+* top 190 units (xrt32 is four)
+xrt1  tap7   nt1    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt2  nt1    nt2    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt3  nt2    nt3    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt4  nt3    nt4    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt5  nt4    nt5    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt6  nt5    nt6    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt7  nt6    nt7    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt8  nt7    nt8    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt9  nt8    nt9    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt10 nt9    nt10   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt11 nt10   nt11   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt12 nt11   nt12   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt13 nt12   nt13   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt14 nt13   nt14   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt15 nt14   nt15   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt16 nt15   nt16   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt17 nt16   nt17   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt18 nt17   nt18   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt19 nt18   nt19   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt20 nt19   nt20   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt21 nt20   nt21   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt22 nt21   nt22   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt23 nt22   nt23   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt24 nt23   nt24   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt25 nt24   nt25   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt26 nt25   nt26   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt27 nt26   nt27   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt28 nt27   nt28   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt29 nt28   nt29   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt30 nt29   nt30   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt31 nt30   nt31   vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrt32 nt31   vdda   vss sky130_fd_pr__res_high_po w=1 l=35.7
+
+* Trim complements, minimum inverters (static pins)
+xpi0 trim0b trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xni0 trim0b trim0 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi1 trim1b trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xni1 trim1b trim1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi2 trim2b trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xni2 trim2b trim2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Mux tree, trim0 level
+* The taps sit near 0.6 V and carry no current, so minimum transmission gates do.
+xn00 tap0 trim0b m01 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp00 tap0 trim0  m01 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn01 tap1 trim0  m01 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp01 tap1 trim0b m01 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn02 tap2 trim0b m23 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp02 tap2 trim0  m23 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn03 tap3 trim0  m23 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp03 tap3 trim0b m23 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn04 tap4 trim0b m45 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp04 tap4 trim0  m45 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn05 tap5 trim0  m45 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp05 tap5 trim0b m45 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn06 tap6 trim0b m67 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp06 tap6 trim0  m67 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn07 tap7 trim0  m67 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp07 tap7 trim0b m67 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* trim1 level
+xn10 m01 trim1b m03 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp10 m01 trim1  m03 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn11 m23 trim1  m03 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp11 m23 trim1b m03 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn12 m45 trim1b m47 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp12 m45 trim1  m47 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn13 m67 trim1  m47 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp13 m67 trim1b m47 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* trim2 level
+xn20 m03 trim2b vref vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp20 m03 trim2  vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn21 m47 trim2  vref vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp21 m47 trim2b vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vc preset, 0.8 vdda, on only until ready
+* The VCO gives 16 MHz anywhere from 0.28 vdda (ss, -40 C) to 0.75 vdda (ff, 85 C), so the preset
+* sits above them all and the loop pulls in from below. A string tap was too weak against the
+* OTA output, so this divider is 30 kOhm (5 kOhm seen from vc) and draws 60 uA while ready is low.
+xps vdda ready pt vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp0 pt    ptm    vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrp1 ptm   vpre_c vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrp2 vpre_c pb1   vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrp3 pb1   pb2    vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrp4 pb2   pb3    vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrp5 pb3   pb4    vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrp6 pb4   pb5    vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrp7 pb5   pb6    vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrp8 pb6   pb7    vss sky130_fd_pr__res_high_po w=1 l=8.06
+xrp9 pb7   pn     vss sky130_fd_pr__res_high_po w=1 l=8.06
+xns pn readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends namtick_vref

@@ -1,0 +1,40 @@
+# Search logic: Icarus testbenches and the d_cosim builds
+
+LOGIC_BUILD ?= build/logic
+COSIM_BUILD ?= build/cosim
+LOGIC_RTL := rtl/namtick_cal.sv
+LOGIC_TB := tests/logic/tb_namtick_cal.sv
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+# transistor run: 4 us settling and 4 us windows
+LOGIC_RUN_PARAMS := SETTLE=4 WINDOW=4
+
+.PHONY: cosim logic-test logic-reset
+
+cosim: $(COSIM_BUILD)/namtick_cal_run.vvp $(COSIM_BUILD)/namtick_cal.vvp
+
+$(COSIM_BUILD)/namtick_cal_run.vvp: $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s namtick_cal $(LOGIC_RUN_PARAMS:%=-Pnamtick_cal.%) -o $@ $<
+
+$(COSIM_BUILD)/namtick_cal.vvp: $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s namtick_cal -o $@ $<
+
+$(LOGIC_BUILD)/tb_run.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s tb_namtick_cal $(LOGIC_RUN_PARAMS:%=-Ptb_namtick_cal.%) -o $@ $^
+
+$(LOGIC_BUILD)/tb_product.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s tb_namtick_cal -o $@ $^
+
+logic-test: cosim
+	python3 -m pytest -q tests/test_logic.py tests/test_cosim.py tests/test_measure.py
+
+# Prints unknown_outputs for the logic bench and fails on any failed check.
+logic-reset: $(LOGIC_BUILD)/tb_run.vvp
+	$(VVP) -n $< +cases=reset > $(LOGIC_BUILD)/reset.log
+	grep -E '^unknown_outputs = [0-9]+$$' $(LOGIC_BUILD)/reset.log
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/reset.log

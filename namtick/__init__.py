@@ -1,0 +1,1 @@
+"""Namtick measurement and model helpers."""

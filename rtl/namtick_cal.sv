@@ -1,0 +1,264 @@
+`timescale 1ns / 1ps
+
+// Successive-approximation search of the C_R code. Once the synchronised
+// ready flag has been high for START reference cycles, each of the seven
+// trials sets the code, waits SETTLE reference cycles and counts VCO cycles
+// over a WINDOW-cycle window. A count above RATIO*WINDOW keeps the trial bit,
+// and the search ends on whichever of the final code c and c+1 counted nearer
+// the target, after which the code is frozen until reset_n.
+
+module namtick_cal #(
+    parameter int START = 32,
+    parameter int SETTLE = 16,
+    parameter int WINDOW = 64,
+    parameter int RATIO = 16,
+    // Half a code step (0.35% of the target) plus one count of window
+    // quantisation. The nearest code of a healthy range always meets it, and
+    // a search pinned at either end of the range does not.
+    parameter int TOLERANCE = (RATIO * WINDOW * 35 + 9999) / 10000 + 1,
+    parameter int STABLE = 1
+) (
+    input  logic       ref_clk,
+    input  logic       reset_n,
+    input  logic       vco_clk,
+    input  logic       ready,
+    output logic       lock,
+    output logic [6:0] code
+);
+
+    localparam int TARGET = RATIO * WINDOW;
+    localparam int COUNT_BITS = $clog2(4 * TARGET);
+    localparam int TIMER_BITS = $clog2(START + SETTLE + WINDOW + 1) + 1;
+    localparam logic [COUNT_BITS-1:0] COUNT_TARGET = COUNT_BITS'(TARGET);
+    localparam logic [6:0] CODE_START = 7'd64;
+    localparam int STABLE_BITS = $clog2(STABLE + 1);
+    localparam logic [STABLE_BITS-1:0] STABLE_DONE = STABLE_BITS'(STABLE);
+
+    typedef enum logic [2:0] {
+        WAIT_READY,
+        START_WAIT,
+        SETTLING,
+        COUNTING,
+        READING,
+        CHOOSING,
+        DONE
+    } state_t;
+
+    state_t state;
+    logic   rst_meta, rst_ref_n;
+    logic   ready_meta, ready_sync;
+    logic   window;
+    logic   ack_meta, ack_sync, ack_last, ack_seen;
+    logic   en_meta, en_sync;
+    logic [TIMER_BITS-1:0] timer;
+    logic [COUNT_BITS-1:0] vco_count;
+    logic [COUNT_BITS-1:0] sample_meta, sample, sample_last;
+    logic [STABLE_BITS-1:0] stable_cycles;
+    logic [2:0] bit_index;
+    logic       extra;
+    logic [6:0] kept;
+    logic       have_dropped;
+    logic [COUNT_BITS-1:0] count_kept, count_dropped;
+
+    // Reference-domain reset
+    // Assertion is asynchronous so that lock and code are defined at once,
+    // and release is synchronised to ref_clk.
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            rst_meta  <= 1'b0;
+            rst_ref_n <= 1'b0;
+        end else begin
+            rst_meta  <= 1'b1;
+            rst_ref_n <= rst_meta;
+        end
+    end
+
+    // VCO counter
+    // The window enable crosses on two flops and the counter clears on the
+    // same edge as the synchronised enable rises, so an acknowledged window
+    // never reads the previous count. Both ends of the window see the same
+    // synchroniser delay, so the count is f*T within one count (two if both
+    // ends go metastable). Every flop here resets to the value its input
+    // holds while the window is closed, so reset_n needs no synchroniser in
+    // this domain.
+    always_ff @(posedge vco_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            en_meta   <= 1'b0;
+            en_sync   <= 1'b0;
+            vco_count <= '0;
+        end else begin
+            en_meta <= window;
+            en_sync <= en_meta;
+            if (en_meta && !en_sync)
+                vco_count <= '0;
+            else if (en_sync && !(&vco_count))
+                vco_count <= vco_count + 1'b1;
+        end
+    end
+
+    // Crossings into the reference domain
+    // The count is sampled every cycle and used once the returned enable is
+    // low and the sample has held still for STABLE cycles. The counter has
+    // stopped before the returned enable can fall, so one cycle is enough and
+    // keeps each trial short. A window the VCO
+    // never acknowledged reads as zero rather than the previous count, and
+    // a VCO that stops inside a window stalls the search with lock low.
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            ready_meta  <= 1'b0;
+            ready_sync  <= 1'b0;
+            ack_meta    <= 1'b0;
+            ack_sync    <= 1'b0;
+            ack_last    <= 1'b0;
+            sample_meta <= '0;
+            sample      <= '0;
+            sample_last <= '0;
+        end else begin
+            ready_meta  <= ready;
+            ready_sync  <= ready_meta;
+            ack_meta    <= en_sync;
+            ack_sync    <= ack_meta;
+            ack_last    <= ack_sync;
+            sample_meta <= vco_count;
+            sample      <= sample_meta;
+            sample_last <= sample;
+        end
+    end
+
+    // Trial and final choice
+    logic [6:0] trial;
+    logic [COUNT_BITS-1:0] measured;
+    logic [COUNT_BITS:0] distance_kept, distance_dropped;
+    logic       keep_bit;
+
+    assign trial = extra ? 7'd0 : (kept | (7'd1 << bit_index));
+    assign measured = ack_seen ? sample : '0;
+    assign keep_bit = measured > COUNT_TARGET;
+
+    function automatic logic [COUNT_BITS:0] distance(input logic [COUNT_BITS-1:0] count);
+        return (count > COUNT_TARGET) ? {1'b0, count - COUNT_TARGET}
+                                      : {1'b0, COUNT_TARGET - count};
+    endfunction
+
+    assign distance_kept = distance(count_kept);
+    assign distance_dropped = distance(count_dropped);
+
+    // Search sequence
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            state         <= WAIT_READY;
+            timer         <= '0;
+            window        <= 1'b0;
+            ack_seen      <= 1'b0;
+            stable_cycles <= '0;
+            bit_index     <= 3'd6;
+            extra         <= 1'b0;
+            kept          <= 7'd0;
+            have_dropped  <= 1'b0;
+            count_kept    <= '0;
+            count_dropped <= '0;
+            code          <= CODE_START;
+            lock          <= 1'b0;
+        end else begin
+            case (state)
+                WAIT_READY: begin
+                    timer <= '0;
+                    if (ready_sync)
+                        state <= START_WAIT;
+                end
+
+                // A ready flag that drops during the wait starts it over.
+                START_WAIT: begin
+                    if (!ready_sync) begin
+                        state <= WAIT_READY;
+                    end else if (timer == TIMER_BITS'(START - 1)) begin
+                        timer <= '0;
+                        code  <= trial;
+                        state <= SETTLING;
+                    end else begin
+                        timer <= timer + 1'b1;
+                    end
+                end
+
+                SETTLING: begin
+                    if (timer == TIMER_BITS'(SETTLE - 1)) begin
+                        timer    <= '0;
+                        window   <= 1'b1;
+                        ack_seen <= 1'b0;
+                        state    <= COUNTING;
+                    end else begin
+                        timer <= timer + 1'b1;
+                    end
+                end
+
+                COUNTING: begin
+                    if (ack_sync && !ack_last)
+                        ack_seen <= 1'b1;
+                    if (timer == TIMER_BITS'(WINDOW - 1)) begin
+                        timer         <= '0;
+                        window        <= 1'b0;
+                        stable_cycles <= '0;
+                        state         <= READING;
+                    end else begin
+                        timer <= timer + 1'b1;
+                    end
+                end
+
+                READING: begin
+                    if (ack_sync && !ack_last)
+                        ack_seen <= 1'b1;
+                    if (sample != sample_last || ack_sync)
+                        stable_cycles <= '0;
+                    else if (stable_cycles != STABLE_DONE)
+                        stable_cycles <= stable_cycles + 1'b1;
+
+                    if (stable_cycles == STABLE_DONE) begin
+                        if (extra) begin
+                            // code 0 after every trial was dropped
+                            count_kept <= measured;
+                            state      <= CHOOSING;
+                        end else begin
+                            if (keep_bit) begin
+                                kept       <= trial;
+                                count_kept <= measured;
+                            end else begin
+                                have_dropped  <= 1'b1;
+                                count_dropped <= measured;
+                            end
+
+                            if (bit_index != 3'd0) begin
+                                bit_index <= bit_index - 1'b1;
+                                code      <= keep_bit ? (trial | (7'd1 << (bit_index - 1'b1)))
+                                                      : (kept | (7'd1 << (bit_index - 1'b1)));
+                                state     <= SETTLING;
+                            end else if (!keep_bit && kept == 7'd0) begin
+                                extra <= 1'b1;
+                                code  <= 7'd0;
+                                state <= SETTLING;
+                            end else begin
+                                state <= CHOOSING;
+                            end
+                        end
+                    end
+                end
+
+                // A tie goes to c, the last kept trial.
+                CHOOSING: begin
+                    if (!have_dropped || distance_kept <= distance_dropped) begin
+                        code <= kept;
+                        lock <= distance_kept <= (COUNT_BITS + 1)'(TOLERANCE);
+                    end else begin
+                        code <= kept + 7'd1;
+                        lock <= distance_dropped <= (COUNT_BITS + 1)'(TOLERANCE);
+                    end
+                    state <= DONE;
+                end
+
+                DONE: ;
+
+                default: state <= WAIT_READY;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,330 @@
+`timescale 1ns / 1ps
+
+// Self-checking testbench of namtick_cal around a behavioural VCO.
+// +cases=reset runs the reset test alone, anything else runs every case.
+
+module tb_namtick_cal #(
+    parameter int START = 32,
+    parameter int SETTLE = 16,
+    parameter int WINDOW = 64
+);
+
+    localparam real F_TARGET = 16.0e6;
+    localparam real F_MAX = 120.0e6;
+    localparam real F_STOPPED = 1.0e4;
+    localparam real TARGET_COUNT = 16.0 * WINDOW;
+
+    // A 4 us window counts 64 cycles, so one count is 1.6% of the target.
+    // The short-window build uses a 12% code step to keep the nearer code
+    // decidable against a count of error on each side. The 0.7% step of the
+    // product is kept for 64 us windows, where one step is 7 counts.
+    localparam real STEP = (WINDOW < 16) ? 0.12 : 0.007;
+
+    logic       ref_clk = 1'b0;
+    logic       vco_clk = 1'b0;
+    logic       reset_n = 1'b1;
+    logic       ready = 1'b0;
+    wire        lock;
+    wire  [6:0] code;
+
+    namtick_cal #(
+        .START (START),
+        .SETTLE(SETTLE),
+        .WINDOW(WINDOW)
+    ) dut (
+        .ref_clk(ref_clk),
+        .reset_n(reset_n),
+        .vco_clk(vco_clk),
+        .ready  (ready),
+        .lock   (lock),
+        .code   (code)
+    );
+
+    int   failures = 0;
+    int   checks = 0;
+    int   unknown_outputs = 0;
+
+    // Behavioural VCO
+    real  target_position = 64.0;
+    bit   vco_on = 1'b0;
+    bit   ramping = 1'b0;
+    real  ramp_start = 0.0;
+    real  ramp_time = 20.0e3;
+
+    function automatic real freq_of_code(input real position, input int value);
+        real f;
+        f = F_TARGET * ((1.0 + STEP) ** (position - value));
+        if (f > F_MAX)
+            f = F_MAX;
+        return f;
+    endfunction
+
+    function automatic real vco_freq();
+        real f, share;
+        if (!vco_on || $isunknown(code))
+            return 0.0;
+        f = freq_of_code(target_position, code);
+        if (ramping) begin
+            share = ($realtime - ramp_start) / ramp_time;
+            if (share < 1.0)
+                f = f * share;
+        end
+        return f;
+    endfunction
+
+    // The phase is stepped every 50 ns at most so that a slow or ramping
+    // VCO follows its frequency instead of sleeping through a long period.
+    real  phase = 0.0;
+
+    always begin
+        real f, remaining;
+        f = vco_freq();
+        if (f < F_STOPPED) begin
+            #50;
+        end else begin
+            remaining = 1.0e9 * (0.5 - phase) / f;
+            if (remaining <= 50.0) begin
+                #(remaining);
+                phase = 0.0;
+                vco_clk = ~vco_clk;
+            end else begin
+                #50;
+                phase = phase + 50.0e-9 * f;
+            end
+        end
+    end
+
+    // 1 MHz reference
+    bit ref_run = 1'b0;
+
+    always begin
+        if (ref_run)
+            #500 ref_clk = ~ref_clk;
+        else
+            #100;
+    end
+
+    // Checks
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (ok) begin
+            $display("PASS: %s", what);
+        end else begin
+            failures++;
+            $display("FAIL: %s", what);
+        end
+    endtask
+
+    task automatic count_unknown(input string when);
+        int unknown;
+        unknown = 0;
+        if ($isunknown(lock))
+            unknown++;
+        for (int i = 0; i < 7; i++)
+            if ($isunknown(code[i]))
+                unknown++;
+        unknown_outputs += unknown;
+        check(unknown == 0, $sformatf("%0d unknown output bits %s", unknown, when));
+    endtask
+
+    function automatic int nearer_code(input real position);
+        int low, high;
+        low = $floor(position);
+        if (low < 0)
+            return 0;
+        if (low >= 127)
+            return 127;
+        high = low + 1;
+        if (freq_of_code(position, low) - F_TARGET <= F_TARGET - freq_of_code(position, high))
+            return low;
+        return high;
+    endfunction
+
+    // Expected lock only where the nearer code lies clearly inside or
+    // outside the tolerance, at least one count away from its edge.
+    task automatic check_lock(input real position, input int expected_code, input string name);
+        real distance;
+        distance = freq_of_code(position, expected_code) / F_TARGET * TARGET_COUNT - TARGET_COUNT;
+        if (distance < 0.0)
+            distance = -distance;
+        if (distance <= dut.TOLERANCE - 1.0)
+            check(lock === 1'b1, $sformatf("%s: lock high, nearer code %.1f counts off", name, distance));
+        else if (distance >= dut.TOLERANCE + 1.0)
+            check(lock === 1'b0, $sformatf("%s: lock low, nearer code %.1f counts off", name, distance));
+    endtask
+
+    real search_time;
+
+    initial search_time = 1.0e3 * (START + 8 * (SETTLE + WINDOW + 10) + 20);
+
+    task automatic restart();
+        ready = 1'b0;
+        vco_on = 1'b0;
+        ramping = 1'b0;
+        #1000 reset_n = 1'b0;
+        #2000 reset_n = 1'b1;
+        #1000;
+    endtask
+
+    task automatic run_search(input real position, input string name);
+        int expected;
+        target_position = position;
+        expected = nearer_code(position);
+        restart();
+        ready = 1'b1;
+        vco_on = 1'b1;
+        #(search_time);
+        check(code === 7'(expected), $sformatf("%s: target at %.2f, code %0d, expected %0d",
+                                               name, position, code, expected));
+        check_lock(position, expected, name);
+    endtask
+
+    // Reset test
+    task automatic reset_test();
+        reset_n = 1'b1;
+        #10 reset_n = 1'b0;
+        #0.001 count_unknown("after reset_n fell, before any clock edge");
+        check(lock === 1'b0, "lock low in reset");
+        #1000 reset_n = 1'b1;
+        ref_run = 1'b1;
+        target_position = 40.6;
+        ready = 1'b1;
+        vco_on = 1'b1;
+        #(0.5 * search_time);
+        #123.4 reset_n = 1'b0;
+        #0.001 count_unknown("after reset_n fell during a search");
+        check(lock === 1'b0 && code === 7'd64, "lock low and code 64 at once in reset");
+        #2000 reset_n = 1'b1;
+        #(search_time);
+        #0.001 count_unknown("after a finished search");
+        #311.7 reset_n = 1'b0;
+        #0.001 count_unknown("after reset_n fell with the code frozen");
+    endtask
+
+    // Slow start
+    task automatic slow_start(input real position);
+        int expected;
+        target_position = position;
+        expected = nearer_code(position);
+        restart();
+        ready = 1'b1;
+        vco_on = 1'b1;
+        ramping = 1'b1;
+        ramp_start = $realtime;
+        #(search_time);
+        check(code === 7'(expected), $sformatf("slow start: code %0d, expected %0d", code, expected));
+    endtask
+
+    // Late ready
+    bit   watching = 1'b0;
+    bit   early_window = 1'b0;
+
+    always @(posedge dut.window)
+        if (watching && !ready)
+            early_window = 1'b1;
+
+    always @(code)
+        if (watching && !ready && reset_n)
+            early_window = 1'b1;
+
+    task automatic late_ready(input real position);
+        int expected;
+        target_position = position;
+        expected = nearer_code(position);
+        restart();
+        watching = 1'b1;
+        early_window = 1'b0;
+        #700.0e3;
+        check(!early_window, "late ready: no trial before ready");
+        check(lock === 1'b0, "late ready: lock low while ready is low");
+        watching = 1'b0;
+        ready = 1'b1;
+        vco_on = 1'b1;
+        #(search_time);
+        check(code === 7'(expected), $sformatf("late ready: code %0d, expected %0d", code, expected));
+    endtask
+
+    // Missing reference
+    bit   code_moved = 1'b0;
+    bit   lock_rose = 1'b0;
+    bit   stalled = 1'b0;
+
+    always @(code)
+        if (stalled)
+            code_moved = 1'b1;
+
+    always @(posedge lock)
+        if (stalled)
+            lock_rose = 1'b1;
+
+    task automatic stopped_reference(input real position);
+        int expected;
+        target_position = position;
+        expected = nearer_code(position);
+        restart();
+        ready = 1'b1;
+        vco_on = 1'b1;
+        #(1.0e3 * (START + 3 * (SETTLE + WINDOW) + WINDOW / 2));
+        ref_run = 1'b0;
+        stalled = 1'b1;
+        code_moved = 1'b0;
+        lock_rose = 1'b0;
+        #(search_time);
+        check(!code_moved, "stopped reference: code holds");
+        check(!lock_rose && lock === 1'b0, "stopped reference: lock stays low");
+        stalled = 1'b0;
+        ref_run = 1'b1;
+        #(search_time);
+        check(code === 7'(expected), $sformatf("stopped reference: resumed to code %0d, expected %0d",
+                                               code, expected));
+    endtask
+
+    // Frozen code
+    task automatic frozen(input real position);
+        logic [6:0] held;
+        run_search(position, "frozen");
+        held = code;
+        code_moved = 1'b0;
+        stalled = 1'b1;
+        ready = 1'b0;
+        #(20.0e3);
+        ready = 1'b1;
+        target_position = position + 20.0;
+        #(search_time);
+        stalled = 1'b0;
+        check(!code_moved && code === held, "frozen: code holds through ready and VCO changes");
+    endtask
+
+    string cases;
+
+    initial begin
+        if (!$value$plusargs("cases=%s", cases))
+            cases = "all";
+        $display("parameters START %0d SETTLE %0d WINDOW %0d TOLERANCE %0d step %.3f",
+                 START, SETTLE, WINDOW, dut.TOLERANCE, STEP);
+
+        reset_test();
+
+        if (cases != "reset") begin
+            run_search(3.95, "pair 3-4, 4 nearer");
+            run_search(3.25, "pair 3-4, 3 nearer");
+            run_search(0.30, "pair 0-1, 0 nearer");
+            run_search(0.75, "pair 0-1, 1 nearer");
+            run_search(126.70, "pair 126-127, 127 nearer");
+            run_search(126.25, "pair 126-127, 126 nearer");
+            run_search(128.50, "every trial kept");
+            run_search(-2.0, "every trial dropped, code 0 far off");
+            run_search(64.4, "mid range");
+            slow_start(64.9);
+            late_ready(91.3);
+            stopped_reference(58.2);
+            frozen(17.9);
+        end
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

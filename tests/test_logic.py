@@ -1,0 +1,96 @@
+"""Icarus runs of the search logic testbench."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "namtick_cal.sv"
+BENCH = ROOT / "tests" / "logic" / "tb_namtick_cal.sv"
+
+BUILDS = {
+    "run": {"START": 32, "SETTLE": 4, "WINDOW": 4},
+    "product": {"START": 32, "SETTLE": 16, "WINDOW": 64},
+}
+
+SUMMARY = re.compile(r"^(unknown_outputs|checks|failures) = (\d+)$")
+KNOWN = re.compile(r"^(PASS: |FAIL: |parameters |\S+:\d+: \$finish called)")
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def build(tmp_path, params):
+    image = tmp_path / "tb.vvp"
+    overrides = [f"-Ptb_namtick_cal.{key}={value}" for key, value in params.items()]
+    subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", "tb_namtick_cal", *overrides,
+                    "-o", str(image), str(RTL), str(BENCH)], check=True)
+    return image
+
+
+def run(image, *args):
+    result = subprocess.run([tool("vvp"), "-n", str(image), *args], capture_output=True,
+                            text=True, timeout=300, check=True)
+    summary, passed, failed = {}, [], []
+    for line in result.stdout.splitlines():
+        if not line.strip():
+            continue
+        match = SUMMARY.match(line)
+        if match:
+            summary[match.group(1)] = int(match.group(2))
+        elif line.startswith("PASS: "):
+            passed.append(line)
+        elif line.startswith("FAIL: "):
+            failed.append(line)
+        else:
+            assert KNOWN.match(line), f"unexpected testbench line: {line!r}"
+    assert set(summary) == {"unknown_outputs", "checks", "failures"}, result.stdout
+    assert summary["checks"] == len(passed) + len(failed)
+    assert summary["failures"] == len(failed)
+    return summary, passed, failed
+
+
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_every_case(tmp_path, name):
+    summary, passed, failed = run(build(tmp_path, BUILDS[name]))
+    assert not failed, "\n".join(failed)
+    assert summary["unknown_outputs"] == 0
+    # reset, nine searches with their lock checks, slow start, late ready,
+    # stopped reference and frozen code
+    assert len(passed) >= 25
+    for case in ("pair 3-4, 4 nearer", "pair 3-4, 3 nearer", "pair 0-1, 0 nearer",
+                 "pair 0-1, 1 nearer", "pair 126-127, 127 nearer", "pair 126-127, 126 nearer",
+                 "slow start", "late ready: no trial before ready", "stopped reference: code holds",
+                 "stopped reference: lock stays low", "frozen"):
+        assert any(line.startswith(f"PASS: {case}") for line in passed), case
+
+
+def test_reset_alone(tmp_path):
+    summary, passed, failed = run(build(tmp_path, BUILDS["run"]), "+cases=reset")
+    assert not failed, "\n".join(failed)
+    assert summary["unknown_outputs"] == 0
+    assert sum("unknown output bits" in line for line in passed) == 4
+
+
+def test_short_start_misses_slow_loop(tmp_path):
+    # START cut to 2 must lose the slow start, or that case proves nothing.
+    params = dict(BUILDS["run"], START=2)
+    summary, passed, failed = run(build(tmp_path, params))
+    assert [line for line in failed if line.startswith("FAIL: slow start")]
+
+
+def test_synthesis(tmp_path):
+    log = tmp_path / "yosys.log"
+    result = subprocess.run([tool("yosys"), "-q", "-l", str(log), "-p",
+                             f"read_slang {RTL}; synth -top namtick_cal; check -assert; stat"],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr + log.read_text()
+    text = log.read_text()
+    assert "$_DLATCH" not in text
+    assert re.search(r"\$_DFF_PN0_\s+\d+", text), "no flops with asynchronous reset"
