@@ -1,7 +1,4 @@
 namtick FLL integrator loop gain, Tian probe at the OTA output
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/namtick_bias.spice
-.include ../cells/namtick_ota.spice
 
 .options reltol=1e-4
 vsup vdda 0 {vdd}
@@ -22,23 +19,24 @@ iprobe 0 out dc 0 ac 0
 cwire_out out 0 5f $ wire estimate
 
 * integrator network
-xrz vc nz vss sky130_fd_pr__res_high_po w=1 l=90 $ R_z, about 30 k
-xcint nz vf sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ C_INT, 10 pF
-* The integrator has no DC feedback, so 1 G across C_INT (pole at 16 Hz) and the vset search
+xint vf vc vss namtick_integrator
+* The integrator has no DC feedback, so 1 G across it (pole near 6 Hz) and the vset search
 * below give a true operating point with vc at mid-supply.
-rdc nz vf 1g
+rdc vc vf 1g
 vss vss 0 0
 
-* stand-ins for the converter and the VCO input, replaced by those cells later
-xr1 vdda vf vss sky130_fd_pr__res_high_po w=1 l=543 $ R1, 177 k
-xr2 vf va sky130_fd_pr__res_generic_po w=1 l=1058 $ R2, 51 k
-xch va 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112 $ C_H, 25 pF
-xrsc va 0 sky130_fd_pr__res_generic_po w=1 l=788 $ switched capacitor, about 38 k
-xtgn vc vdda vh 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sample switch, on
-xtgp vc 0 vh vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sample switch, on
-xchold vh 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ hold capacitor, 2 pF
-xgate 0 vh 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ VCO input gate, about 50 fF
-cwire_vh vh 0 5f $ wire estimate
+* converter at lock, kit devices
+* The switched capacitor has no small-signal model, so its mean resistance at lock stands in for
+* it. R1, R2 and C_H take the converter's values at code 50.
+xr1 vdda vf vss sky130_fd_pr__res_high_po w=1 l=582.9 $ R1, 190 k
+xr2 vf va sky130_fd_pr__res_generic_po w=1 l=1053.7 $ R2, 53.8 k
+xch va 0 sky130_fd_pr__cap_mim_m3_1 w=113.6 l=113.6 $ C_H, 25.8 pF
+xrsc va 0 sky130_fd_pr__res_generic_po w=1 l=883 $ switched capacitor, 45 k
+
+* the VCO, tracking vc through its sample switch
+xvco vdda 0 vc vdda 0 clk clk_out namtick_vco
+cclk clk 0 20f
+cout clk_out 0 100f
 
 .control
 set num_threads=1

@@ -18,40 +18,41 @@ cout out 0 1p
 .control
 set num_threads=1
 op
-let vsup = op1.v(vdda)
+let vsup = v(vdda)
+set vsupply = "$&vsup"
 
 * trim 0 to 7 in op2 to op9
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
 op
-alter vt0 dc = $&vsup
+alter vt0 dc = $vsupply
 alter vt1 dc = 0
 alter vt2 dc = 0
 op
 alter vt0 dc = 0
-alter vt1 dc = $&vsup
+alter vt1 dc = $vsupply
 alter vt2 dc = 0
 op
-alter vt0 dc = $&vsup
-alter vt1 dc = $&vsup
+alter vt0 dc = $vsupply
+alter vt1 dc = $vsupply
 alter vt2 dc = 0
 op
 alter vt0 dc = 0
 alter vt1 dc = 0
-alter vt2 dc = $&vsup
+alter vt2 dc = $vsupply
 op
-alter vt0 dc = $&vsup
+alter vt0 dc = $vsupply
 alter vt1 dc = 0
-alter vt2 dc = $&vsup
+alter vt2 dc = $vsupply
 op
 alter vt0 dc = 0
-alter vt1 dc = $&vsup
-alter vt2 dc = $&vsup
+alter vt1 dc = $vsupply
+alter vt2 dc = $vsupply
 op
-alter vt0 dc = $&vsup
-alter vt1 dc = $&vsup
-alter vt2 dc = $&vsup
+alter vt0 dc = $vsupply
+alter vt1 dc = $vsupply
+alter vt2 dc = $vsupply
 op
 
 let k = vector(8)

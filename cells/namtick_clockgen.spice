@@ -61,13 +61,17 @@ xs4n qb ckb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xs4p qb ck s vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends namtick_clockgen_dff
 
-* phase output, one flip-flop and two inverters
-.subckt namtick_clockgen_phase vdda vss d ck ckb y
+* phase output and its complement, one flip-flop and two inverters on each side
+.subckt namtick_clockgen_phase vdda vss d ck ckb y yb
 xff vdda vss d ck ckb q qb namtick_clockgen_dff
-xb1p yb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xb1n yb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2p y yb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 40 fF of switch gates in well under 1 ns
-xb2n y yb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xb1p ya q vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xb1n ya q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb2p y ya vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 40 fF of switch gates in well under 1 ns
+xb2n y ya vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xb3p yc qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xb3n yc qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb4p yb yc vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xb4n yb yc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends namtick_clockgen_phase
 
 .subckt namtick_clockgen vdda vss clk phi1 phi1b phi2 phi2b samp sampb
@@ -93,19 +97,13 @@ xd3 vdda vss q3 qb3 t2 t2b d3 namtick_clockgen_xor
 
 * phase decode, the state before each phase state
 xdp1 vdda vss q3 t2 dphi1 namtick_clockgen_nor2
-xdp1b vdda vss qb3 t2b dphi1b namtick_clockgen_nand2
 xdp2 vdda vss qb3 t2 dphi2 namtick_clockgen_nor2
-xdp2b vdda vss q3 t2b dphi2b namtick_clockgen_nand2
 xds vdda vss q3 t2b dsamp namtick_clockgen_nor2
-xdsb vdda vss qb3 t2 dsampb namtick_clockgen_nand2
 
-* Each polarity has its own flip-flop and buffer, so both edges of a complement pair
-* pass through the same kind of stages.
-xphi1 vdda vss dphi1 ck ckb phi1 namtick_clockgen_phase
-xphi1b vdda vss dphi1b ck ckb phi1b namtick_clockgen_phase
-xphi2 vdda vss dphi2 ck ckb phi2 namtick_clockgen_phase
-xphi2b vdda vss dphi2b ck ckb phi2b namtick_clockgen_phase
-xsamp vdda vss dsamp ck ckb samp namtick_clockgen_phase
-xsampb vdda vss dsampb ck ckb sampb namtick_clockgen_phase
+* Each complement comes from the same flip-flop's qb through a buffer equal to the true side's,
+* so the two edges of a pair are one inverter apart.
+xphi1 vdda vss dphi1 ck ckb phi1 phi1b namtick_clockgen_phase
+xphi2 vdda vss dphi2 ck ckb phi2 phi2b namtick_clockgen_phase
+xsamp vdda vss dsamp ck ckb samp sampb namtick_clockgen_phase
 
 .ends namtick_clockgen

@@ -115,19 +115,19 @@ xp21 m47 trim2b vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * vc preset, 0.8 vdda, on only until ready
 * The VCO gives 16 MHz anywhere from 0.28 vdda (ss, -40 C) to 0.75 vdda (ff, 85 C), so the preset
-* sits above them all and the loop pulls in from below. A string tap was too weak against the
-* OTA output, so this divider is 30 kOhm (5 kOhm seen from vc) and draws 60 uA while ready is low.
-xps vdda ready pt vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrp0 pt    ptm    vss sky130_fd_pr__res_high_po w=1 l=8.06
-xrp1 ptm   vpre_c vss sky130_fd_pr__res_high_po w=1 l=8.06
-xrp2 vpre_c pb1   vss sky130_fd_pr__res_high_po w=1 l=8.06
-xrp3 pb1   pb2    vss sky130_fd_pr__res_high_po w=1 l=8.06
-xrp4 pb2   pb3    vss sky130_fd_pr__res_high_po w=1 l=8.06
-xrp5 pb3   pb4    vss sky130_fd_pr__res_high_po w=1 l=8.06
-xrp6 pb4   pb5    vss sky130_fd_pr__res_high_po w=1 l=8.06
-xrp7 pb5   pb6    vss sky130_fd_pr__res_high_po w=1 l=8.06
-xrp8 pb6   pb7    vss sky130_fd_pr__res_high_po w=1 l=8.06
-xrp9 pb7   pn     vss sky130_fd_pr__res_high_po w=1 l=8.06
-xns pn readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sits above them all and the loop pulls in from below. The OTA output sinks tens of uA before
+* ready, so this divider is 10 kOhm (1.6 kOhm seen from vc) and draws 180 uA while ready is low.
+xps vdda ready pt vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrp0 pt    ptm    vss sky130_fd_pr__res_high_po w=3 l=8.06
+xrp1 ptm   vpre_c vss sky130_fd_pr__res_high_po w=3 l=8.06
+xrp2 vpre_c pb1   vss sky130_fd_pr__res_high_po w=3 l=8.06
+xrp3 pb1   pb2    vss sky130_fd_pr__res_high_po w=3 l=8.06
+xrp4 pb2   pb3    vss sky130_fd_pr__res_high_po w=3 l=8.06
+xrp5 pb3   pb4    vss sky130_fd_pr__res_high_po w=3 l=8.06
+xrp6 pb4   pb5    vss sky130_fd_pr__res_high_po w=3 l=8.06
+xrp7 pb5   pb6    vss sky130_fd_pr__res_high_po w=3 l=8.06
+xrp8 pb6   pb7    vss sky130_fd_pr__res_high_po w=3 l=8.06
+xrp9 pb7   pn     vss sky130_fd_pr__res_high_po w=3 l=8.06
+xns pn readyb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends namtick_vref

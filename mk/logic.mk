@@ -10,7 +10,7 @@ VVP ?= vvp
 # transistor run: 4 us settling and 4 us windows
 LOGIC_RUN_PARAMS := SETTLE=4 WINDOW=4
 
-.PHONY: cosim logic-test logic-reset
+.PHONY: cosim logic-test logic-reset logic-ready
 
 cosim: $(COSIM_BUILD)/namtick_cal_run.vvp $(COSIM_BUILD)/namtick_cal.vvp
 
@@ -38,3 +38,9 @@ logic-reset: $(LOGIC_BUILD)/tb_run.vvp
 	$(VVP) -n $< +cases=reset > $(LOGIC_BUILD)/reset.log
 	grep -E '^unknown_outputs = [0-9]+$$' $(LOGIC_BUILD)/reset.log
 	grep -qx 'failures = 0' $(LOGIC_BUILD)/reset.log
+
+# Prints the failures of the late ready case, a search released long before vdda is up.
+logic-ready: $(LOGIC_BUILD)/tb_run.vvp
+	$(VVP) -n $< +cases=ready > $(LOGIC_BUILD)/ready.log
+	grep -E '^failures = [0-9]+$$' $(LOGIC_BUILD)/ready.log
+	grep -qE '^(PASS|FAIL): late ready: no trial before ready$$' $(LOGIC_BUILD)/ready.log

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of namtick_cal around a behavioural VCO.
-// +cases=reset runs the reset test alone, anything else runs every case.
+// +cases=reset runs the reset test alone, +cases=ready adds the late ready case, and anything
+// else runs every case.
 
 module tb_namtick_cal #(
     parameter int START = 32,
@@ -305,7 +306,9 @@ module tb_namtick_cal #(
 
         reset_test();
 
-        if (cases != "reset") begin
+        if (cases == "ready") begin
+            late_ready(91.3);
+        end else if (cases != "reset") begin
             run_search(3.95, "pair 3-4, 4 nearer");
             run_search(3.25, "pair 3-4, 3 nearer");
             run_search(0.30, "pair 0-1, 0 nearer");

@@ -1,0 +1,112 @@
+Design notes
+============
+
+Each entry is a failure met while building the first transistor cut, with its cause and the fix
+that went in. Figures are from schematic runs at tt unless a corner is named.
+
+Converter and array
+-------------------
+
+**The resistor null moves with the resistor corner.** x_null came out at 0.338 at res low, 0.340
+at tt and 0.351 at res high (``resistors`` bench), because res_generic_po moves 18% at res high
+and res_high_po 13%. Taps centred on x = 1/3 missed the slow corner. The eight taps now span
+k = 0.4975 to 0.5526 around the middle of the three nulls, and the best tap is 7 at ss_cold and 3
+at tt and ff_hot.
+
+**The switched capacitor draws less than f C_R V_A.** With C_H equal to C_R, the charge that
+C_R takes at phi1 halves V_A, and V_A has not recovered when phi1 ends, so the lock frequency
+came out about 13% above 1/(R_eq C_R). R1 and R2 were scaled up together, which keeps their
+ratio and the null, until 16 MHz fell near code 41 at tt.
+
+**A hold array of 0.75 C_R broke the binary steps.** Its two smallest bits cannot be 0.75 and
+1.5 unit cells, and the rounded values made rho vary with the code. The lock frequency is
+sensitive to rho, so codes 31 and 32 were 0.47% apart while codes 0 and 1 were 0.67%. C_H is now
+an exact copy of C_R.
+
+**The span and the step leave a window of 3.7%.** The effective C_0 is 144.5 unit cells,
+including switch junctions and the wire estimates, which gives a largest step of 0.686% and a
+span of 30.1% at ss_cold. The range is centred so that 16 MHz lies inside it at the best tap of
+every corner, which leaves about 2% at each end.
+
+Loop
+----
+
+**The loop rang as a limit cycle with C_INT = 10 pF.** The VCO came out at about 39 MHz/V at tt
+and twice that at low vc, and the sampled VCO input adds about 0.75 us of delay to the 0.5 us of
+the switched capacitor. A time-domain model of the sampled loop (charge sharing at each phi1,
+V_A recovering through R2, the hold at state 8) reproduced the ringing and settled best with
+C_INT = 25 pF and R_z = 45 kOhm.
+
+**The vc preset was too weak.** A tap of the V_REF string has about 140 kOhm of source
+resistance and the OTA output pulled vc far from it before ready. The preset now comes from its
+own 30 kOhm divider that is switched on only while ready is low.
+
+**The VCO's 16 MHz point moves from 0.28 vdda to 0.75 vdda across corners.** No ratiometric
+preset lies near lock at every corner, so the preset sits at 0.8 vdda and the loop always pulls
+in from below.
+
+**Flip-flops flipped between long time steps.** The counter in the clock generator sometimes
+toggled twice in one VCO cycle when the VCO drove it, and the phases then stalled for
+microseconds. A latch node holds about 2 fC, below ngspice's default chgtol of 10 fC, so the
+step control did not watch those nodes and the solution jumped to the other stable state over a
+3 ns step. The same run with a 0.5 ns step, or with chgtol = 1e-16, counts correctly.
+chgtol = 1e-16 is set for every simulation in ``signoff/namtick.toml`` and costs no time.
+
+**A three-stage ring started from its operating point can sit still.** The VCO bench started
+from a DC operating point took 3.8 us to begin oscillating, because the operating point is the
+balanced state of the ring. Every closed-loop bench starts from a supply ramp instead.
+
+Benches
+-------
+
+**Driven benches with the clock generator took 4 minutes a run.** The clock generator has 250
+transistors and sets the time step of any run it is in. The tuning, supply and temperature
+benches now drive the converter and integrator with phase sources on the clock generator's own
+schedule (phi1 in states 1 to 7, samp in 8, phi2 in 9 to 15) through 300 Ohm with 0.3 ns edges.
+A run takes a few seconds, and the clock generator and VCO are proven in the closed-loop
+``startup`` and ``whole`` benches.
+
+**The span at ss_cold read 29.6% because the integrator started at the top of its swing.** The
+driven bench first started vc at the VCO preset of 0.8 vdda, which is 1.2 V at 1.5 V and leaves
+the OTA without gain, so high codes read low. vc now starts mid-swing in those benches.
+
+Blocks
+------
+
+**Regular pfet_01v8 has a threshold near 1 V at long channel.** Every analog PMOS in the bias,
+OTA and VCO is pfet_01v8_lvt, so the circuits fit in 1.5 V at ss_cold.
+
+**pfet_01v8 fails the BSIM4 parameter check at l = 20 um in the ss corner.** Long devices are
+built from shorter ones in series (two of l = 8 um in the VCO floor, two of l = 15 um in the bias
+pull-up).
+
+**The OTA lost gain at 0.42 V common mode at ff_hot.** With regular NMOS in the mirror the input
+pair neared triode and the gain fell to 64 dB. An nfet_01v8_lvt mirror of w = 4, l = 8 raised it
+to 74 dB and cut the offset spread from 2.3 mV to 1.5 mV.
+
+**ready rose before the bias current had settled on slow ramps.** The first qualifier tripped at
+0.8 V and idled at mid-rail. A level-shifted NMOS threshold of two gate voltages replaced it.
+ready can still rise at 79 to 92% of the final current on the 1 ms ramp at tt and ff_hot.
+
+**The VCO curve was flat at the top and short at ss_cold.** The V-to-I pfet went into triode
+against an nfet diode at 0.93 V. Four 4 um lvt devices with their wells at the source and a
+w = 4, l = 2 diode fixed both, and a stacked floor current keeps the ring running at the top of
+vc without exceeding 13.2 MHz at ff_hot.
+
+Logic
+-----
+
+**A slow VCO let the search read the previous count.** The counter cleared one VCO edge after
+the synchronised enable rose. It now clears on that edge, and the count is read only after the
+returned enable is low.
+
+**An adc_bridge with two thresholds doubled every edge.** A level between in_low and in_high is
+unknown, and 0 to x to 1 is two rising edges in the Verilog model, so the logic counted twice.
+Both thresholds are now 0.5 vddd.
+
+**reset_n low from time zero never reached the Verilog model.** It now starts high and falls at
+100 ns.
+
+**Each trial took 15 reference cycles.** The count was read after three stable samples. The
+counter has stopped before the returned enable can fall, so one stable sample is enough, and a
+trial now takes 13 cycles.

@@ -1,0 +1,70 @@
+# Namtick
+
+Namtick is a self-calibrating 16 MHz RC frequency reference for a low-power radio SoC on SKY130.
+It clocks the radio for the first few hundred microseconds of each wake-up, before the crystal
+settles. A frequency-locked loop holds a current-starved ring VCO at the frequency where a
+switched capacitor C_R, clocked at f/16, draws the current that two poly resistors allow. The two
+resistors (res_high_po and res_generic_po) have temperature coefficients of the same sign, and
+their difference R_eq = x/(1-x)·R1 − R2 cancels the first-order term at the right tap of the
+V_REF string. After reset a successive-approximation search sets the 7-bit code of C_R against a
+1 MHz reference and freezes it.
+
+```
+ trim[2:0] ──► vref ─────────── V_REF ──► (+) ota ──┬── vc ──► S/H ─► vco ──┬──► clk_out
+                                                    │                        │
+ vdda ── R1 ──┬── V_F ─────────────────────► (−)   C_INT + R_z          clockgen ÷16
+              │                                     │                   phi1, phi2, samp
+              └─────────────────────────────────────┘                        │
+              R2                                                             │
+              └── V_A ── C_H (copy of C_R, same code)                        │
+                   └── SCR (phi1: V_A to C_R, phi2: C_R to ground) ◄─────────┘
+ ref_clk, reset_n ──► namtick_cal (SystemVerilog, vddd) ◄── clk_out, ready
+                      namtick_cal ──► code[6:0] ──► C_R and C_H, lock
+```
+
+## Ports
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| vdda | supply | | oscillator supply, 1.5 to 1.95 V, removed in sleep |
+| vddd | supply | | always-on supply of the logic, same level as vdda when awake |
+| vss | ground | | common ground |
+| ref_clk | input | vddd | 1 MHz reference, present only at power-on |
+| reset_n | input | vddd | power-on reset, starts one search, which waits for ready |
+| trim[2:0] | input | vdda | static tap of the V_REF string |
+| clk_out | output | vdda | 16 MHz clock, 100 fF load |
+| lock | output | vddd | high once the search has frozen a code whose count lies within tolerance |
+| code[6:0] | output | vddd | frozen frequency code, held while vddd is up |
+
+The search starts only once the bias has raised ready, which crosses into vddd through an
+isolation buffer and a two-flop synchroniser, so reset_n may be released before vdda is up.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs the `signoff` command on the PATH, with ngspice 45 (with d_cosim), Icarus
+Verilog 13 and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off; its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on `signoff/pending`.
+
+    make sim     # whole circuit with the search at tt: frequency, code and lock
+    make test    # pytest, then signoff run on signoff/namtick.toml, then the pending list
+
+`.ci/run` installs the Python packages in `requirements.txt` and calls `make test`.
+`make vco-curve` records the VCO tuning curve at ss_cold and ff_hot in `doc/results/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, and namtick_core.spice, which joins them |
+| rtl/ | namtick_cal.sv, the search logic |
+| benches/ | ngspice decks, their posts and the command benches |
+| namtick/ | measure.py (raw files and clock measurements) and spice.py (command-bench runs) |
+| tests/ | pytest, Icarus testbenches, cases/ and the planted faults |
+| signoff/ | namtick.toml, the locked limits and the pending list |
+| doc/ | design review, design notes and recorded results |
+| mk/ | make fragments for the logic and the VCO curve |
