@@ -41,6 +41,12 @@ C_INT = 25 pF and R_z = 45 kOhm.
 resistance and the OTA output pulled vc far from it before ready. The preset now comes from its
 own 30 kOhm divider that is switched on only while ready is low.
 
+**The OTA wound up against the vc preset.** With its bias up before ready, the OTA saw V_F away
+from V_REF while the preset held vc, drove its output to the rail, and pulled vc from 1.1 V to
+0.7 V within a microsecond of ready, which put the first cycles 85% above the final frequency
+at tt. The bias now switches the OTA's current on with ready, so the integrator starts from the
+preset.
+
 **The VCO's 16 MHz point moves from 0.28 vdda to 0.75 vdda across corners.** No ratiometric
 preset lies near lock at every corner, so the preset sits at 0.8 vdda and the loop always pulls
 in from below.
