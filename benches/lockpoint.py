@@ -16,7 +16,8 @@ from namtick import measure
 from namtick.spice import Corner, SimulationError, run
 
 RAMP = 1e-6
-SETTLE = 6e-6
+# The OTA is biased only once the bias raises ready, 0.5 us after the ramp at ss_cold.
+SETTLE = 9e-6
 CYCLES = 3
 
 # integrator start, as a share of vdda
@@ -141,7 +142,11 @@ def locked(corner: Corner, codes, guess: float, vdd: float, temp: float, tap: in
         if len(tried) >= RUNS:
             raise SimulationError(f"{label}: no lock point within {CLOSE:.1%} after "
                                   f"{len(tried)} runs")
+        # a secant from two far points can overshoot, so each new run stays within 20% of the
+        # nearest frequency already tried
         centre = sum(result.values()) / len(result)
+        nearest = min(tried, key=lambda frequency: abs(frequency - centre))
+        centre = min(max(centre, 0.8 * nearest), 1.25 * nearest)
         tried[centre] = drifts(corner, codes, centre, vdd, temp, tap, label)
         result = {code: secant(code) for code in codes}
     for code in codes:
