@@ -45,7 +45,9 @@ rc0 code0_g code0 1k
 rlock lock lock_pin 1k
 clock lock_pin 0 5f
 
-.options reltol=1e-4 chgtol=1e-16 method=gear
+* reltol is ngspice's default here, not the 1e-4 of the other benches: at 1e-4 this run needs more
+* than 100 minutes a corner. chgtol stays low for the latch nodes.
+.options reltol=1e-3 chgtol=1e-16 method=gear
 .save v(clk_out) v(lock_pin) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(ready_iso) v(xcore.vc) v(xcore.vf) v(xcore.vref) v(xcore.phi1) i(vdda) v(vdda)
 .control

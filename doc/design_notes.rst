@@ -76,6 +76,18 @@ A run takes a few seconds, and the clock generator and VCO are proven in the clo
 driven bench first started vc at the VCO preset of 0.8 vdda, which is 1.2 V at 1.5 V and leaves
 the OTA without gain, so high codes read low. vc now starts mid-swing in those benches.
 
+**The driven benches read a transient once the OTA waited for ready.** With the OTA biased only
+after ready, 6 us of settling left part of its wake-up in the drift, which put the 1.5 V point of
+the supply sweep 0.15% low at ss_cold and once sent the tuning secant to 1.5 MHz. The benches now
+settle for 9 us, and each new secant point stays within 20% of the nearest frequency tried.
+
+**Start-up overshoot is not met.** ready rises near 1.4 V, part way up the 10 us ramp, and lets go
+of the vc preset while vdda is still rising. The V-to-I of the VCO is referred to vdda, so its
+frequency keeps rising with the supply, about 40 mV/us times 39 MHz/V, which a loop of about
+50 kHz cannot follow. The first cycles after the ramp run up to 86% above the final frequency at
+tt and 3.9% at ss_cold. The fix is to keep the presets until the supply has stopped rising, or to
+refer the VCO input so that a supply step does not move its current.
+
 Blocks
 ------
 
