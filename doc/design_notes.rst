@@ -72,6 +72,12 @@ schedule (phi1 in states 1 to 7, samp in 8, phi2 in 9 to 15) through 300 Ohm wit
 A run takes a few seconds, and the clock generator and VCO are proven in the closed-loop
 ``startup`` and ``whole`` benches.
 
+**The whole bench did not finish in 100 minutes at reltol 1e-4.** The whole circuit with the
+search runs about 135 us, and at reltol 1e-4 that took more than 100 CPU minutes at tt. The whole
+bench now runs at ngspice's default reltol of 1e-3 with chgtol kept at 1e-16, which halves the
+time. Its frozen frequency is still taken over whole divider cycles from interpolated crossings.
+The tighter tolerance for this bench stays on the pending list.
+
 **The span at ss_cold read 29.6% because the integrator started at the top of its swing.** The
 driven bench first started vc at the VCO preset of 0.8 vdda, which is 1.2 V at 1.5 V and leaves
 the OTA without gain, so high codes read low. vc now starts mid-swing in those benches.
