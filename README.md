@@ -54,7 +54,8 @@ failed is on `signoff/pending`.
     make test    # pytest, then signoff run on signoff/namtick.toml, then the pending list
 
 `.ci/run` installs the Python packages in `requirements.txt` and calls `make test`.
-`make vco-curve` records the VCO tuning curve at ss_cold and ff_hot in `doc/results/`.
+`make vco-curve` records the VCO tuning curve at ss_cold and ff_hot in `doc/results/`, and
+`python3 doc/plots.py RUN/spec` redraws `doc/plots/*.png` from the run folders of a sign-off run.
 
 ## Layout of the repository
 
