@@ -77,16 +77,17 @@ Second review
      - high
      - The VCO samples vc once per divider cycle (state 8, right after phi1) onto a 1.33 pF
        hold capacitor. The hold adds about 0.75 us of loop delay, which C_INT absorbs.
-     - ``period_ripple_pct`` printed by the whole bench
+     - Row ``clk_out_period_ripple`` (whole bench): met at ss_cold and tt, 2.29% at ff_hot
+       against 1%, so it is on the pending list
    * - The phi1 width set by gate delay made the locked frequency depend on supply through
        device thresholds.
      - high
      - Every phase edge is retimed by a flip-flop clocked by the VCO, so phi1 lasts exactly
        seven VCO cycles and gate delay moves both of its edges alike.
-     - ``clockgen`` bench (``phi1_cycles``); ``supply`` at every corner
+     - Row ``phi1_whole_cycles`` (``clockgen`` bench); ``supply`` at every corner
    * - The search could run while vdda was still off and freeze code 0 for good.
      - high
      - ready passes into the vddd domain through an isolation buffer with a pull-down and a
        two-flop synchroniser in the logic, and the START count begins only once it is high.
        The port table states that the search waits for ready.
-     - Logic testbench case with ready held low for 700 us
+     - Row ``search_waits_for_ready`` (logic testbench case with ready held low for 700 us)
