@@ -20,21 +20,27 @@ CORNERS = ["ss_cold", "tt", "ff_hot"]
 OUT = Path(__file__).resolve().parent / "plots"
 
 
+def finish(figure, axes, xlabel: str, ylabel: str, title: str, name: str) -> None:
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+
+
 def tuning(spec: Path) -> None:
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         table = spec / "tuning" / corner / "tuning.csv"
-        rows = list(csv.DictReader(open(table)))
+        with open(table) as handle:
+            rows = list(csv.DictReader(handle))
         codes = [int(row["code"]) for row in rows]
         freqs = [float(row["frequency_hz"]) / 1e6 for row in rows]
         axes.plot(codes, freqs, "o-", label=corner, markersize=3)
     axes.axhline(16, color="grey", linewidth=0.8)
-    axes.set_xlabel("code")
-    axes.set_ylabel("locked frequency (MHz)")
-    axes.set_title("Tuning range, schematic (tuning bench)", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "tuning.png")
+    finish(figure, axes, "code", "locked frequency (MHz)",
+           "Tuning range, schematic (tuning bench)", "tuning.png")
 
 
 def startup(spec: Path) -> None:
@@ -45,12 +51,9 @@ def startup(spec: Path) -> None:
         vdd = float(plot["vdda"].real[-1])
         starts, freqs = measure.cycle_frequencies(time, plot["clk_out"].real, vdd / 2)
         axes.plot(starts * 1e6, freqs / 1e6, label=corner)
-    axes.set_xlabel("time from the start of the supply ramp (us)")
-    axes.set_ylabel("divider-cycle frequency (MHz)")
-    axes.set_title("Start-up at code 64, schematic (startup bench)", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "startup.png")
+    finish(figure, axes, "time from the start of the supply ramp (us)",
+           "divider-cycle frequency (MHz)", "Start-up at code 64, schematic (startup bench)",
+           "startup.png")
 
 
 def main() -> int:
