@@ -91,8 +91,43 @@ settle for 9 us, and each new secant point stays within 20% of the nearest frequ
 of the vc preset while vdda is still rising. The V-to-I of the VCO is referred to vdda, so its
 frequency keeps rising with the supply, about 40 mV/us times 39 MHz/V, which a loop of about
 50 kHz cannot follow. The first cycles after the ramp run up to 86% above the final frequency at
-tt and 3.9% at ss_cold. The fix is to keep the presets until the supply has stopped rising, or to
-refer the VCO input so that a supply step does not move its current.
+tt and 3.9% at ss_cold (``startup`` bench, schematic). Two attempts are recorded; neither went in.
+
+- Attempt 1: a 1.8 pF ready-detect capacitor in the bias, which delays ready by several
+  microseconds. ``signoff sim startup`` gave 76.6% at tt, 120.8% at ff_hot and 4.0% at ss_cold,
+  with settling at 29.1 us at ss_cold, because ready then rose at 18.5 us there and at 9.4 us at
+  ff_hot, still inside the ramp. Node probes of the same run at tt found two faults that the
+  delay cannot cure. The unbiased OTA leaves its second-stage gate d2 near 0.8 V, so its output
+  sinks about 100 uA and drags the 0.8 vdda preset of vc down to about 0.65 vdda. And the C_H
+  preset takes its level from the V_REF string, so the current of R1 and R2 into that tap lifts
+  V_REF from 0.343 to 0.41 vdda before ready; V_REF then falls by about 120 mV when ready rises,
+  and the integrator drives vc down hard.
+- Attempt 2: the OTA's second stage held off by readyb, the C_H preset moved to a 0.15 vdda tap
+  of the switched preset divider, and a separate release delay (a quarter bias copy charging
+  1.5 pF to an inverter). The same bench gave 6.8% at tt and 33.1% at ff_hot, but at ss_cold the
+  loop never settled inside 40 us: the preset, now held at 0.75 vdda, puts the VCO at its floor
+  of about 2 MHz, where vc is sampled once every 7 us, and the integrator ran vc to the rail
+  before the first samples caught up.
+
+At code 64 the locked vc is 0.37 vdda at ss_cold and 0.71 vdda at ff_hot, so no ratiometric
+preset both approaches from below at ff_hot and keeps the sampling fast at ss_cold. What remains is a VCO
+whose frequency does not follow vdda and its process corner so widely, or a preset that tracks
+the VCO; both change the loop and are left for the corner work, with the row on the pending list.
+
+**The clk_out period ripple was 2.29% at ff_hot.** A probe of the VCO and clock generator at
+ff_hot with vc held at its 16 MHz value through 5 kOhm showed no droop of the hold node between
+samples, so the lvt sample switch is not the cause. Per divider cycle, the whole bench at ff_hot
+showed two parts. Each sample kicks the hold node for one or two periods, a spread of 0.6% in the
+probe and 0.94% in the whole run. After lock, the mean frequency moved by 1.3% over 5 us,
+because the last code change at lock switches C_R and C_H and the loop needs its settling time,
+and lock rose at that same reference edge. lock now rises SETTLE reference cycles after the final
+code is set (``tests/test_cosim.py`` checks the gap, with a case where the last trial is
+dropped), so the whole bench measures after the loop has settled. The kick of the sample switch
+stays, and is what the row now sees.
+
+**The start-up bench reached the 30-minute default time-out.** One start-up run at ff_hot took
+31.6 minutes of wall time with other runs on the machine, against the default of 30, so a CI run
+could fail on time alone. The bench now has a 60-minute time-out.
 
 Blocks
 ------
