@@ -68,12 +68,12 @@ def body(codes, frequency: float, vdd: float, tap: int) -> str:
             f"+ ready{code} readyb{code} vc{code} vpre_a vpre_c namtick_converter",
             f"xota{code} vdda 0 vref vf{code} vc{code} ib{code} namtick_ota",
             f"xint{code} vf{code} vc{code} 0 namtick_integrator",
-            f"* the VCO input: its sample gate and 2.66 pF hold capacitor",
+            f"* the VCO input: its sample gate and 1.33 pF hold capacitor",
             f"xsn{code} vc{code} samp hold{code} 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 "
             "ad=0.29 as=0.29 pd=2.58 ps=2.58",
             f"xsp{code} vc{code} sampb hold{code} vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 "
             "ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            f"xch{code} hold{code} vdda sky130_fd_pr__cap_mim_m3_1 w=36 l=36",
+            f"xch{code} hold{code} vdda sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3",
         ]
         for bit in range(7):
             tie = "vdda" if (code >> bit) & 1 else "0"

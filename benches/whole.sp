@@ -53,7 +53,7 @@ clock lock_pin 0 5f
 .control
 set num_threads=1
 set filetype=binary
-tran 1n 146u 0 3n
+tran 1n 140u 0 3n
 write whole.raw
 .endc
 .end

@@ -7,7 +7,7 @@ xsn vc samp hold vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xsp vc sampb hold vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet width to balance charge injection
 * Hold capacitor on MIM rather than MOS, because a MOS gate would deplete at one end of the vc range.
 * Top plate (c0) on hold, referred to vdda like the V-to-I source, so supply steps move both alike.
-xch0 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8                $ 20 units of 133 fF, 2.66 pF: each sample kicks clk_out by 0.3% rather than 0.6%
+xch0 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8                $ 10 units of 133 fF, 1.33 pF
 xch1 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xch2 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xch3 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -17,16 +17,6 @@ xch6 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xch7 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xch8 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xch9 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xch10 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xch11 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xch12 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xch13 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xch14 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xch15 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xch16 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xch17 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xch18 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xch19 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * V-to-I
 xrdeg vdda vs vss sky130_fd_pr__res_high_po w=0.35 l=100         $ 93 kOhm, K_VCO follows R rather than the pfet

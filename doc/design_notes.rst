@@ -114,16 +114,27 @@ preset both approaches from below at ff_hot and keeps the sampling fast at ss_co
 whose frequency does not follow vdda and its process corner so widely, or a preset that tracks
 the VCO; both change the loop and are left for the corner work, with the row on the pending list.
 
-**The clk_out period ripple was 2.29% at ff_hot.** A probe of the VCO and clock generator at
+**The clk_out period ripple is 2.29% at ff_hot.** A probe of the VCO and clock generator at
 ff_hot with vc held at its 16 MHz value through 5 kOhm showed no droop of the hold node between
-samples, so the lvt sample switch is not the cause. Per divider cycle, the whole bench at ff_hot
-showed two parts. Each sample kicks the hold node for one or two periods, a spread of 0.6% in the
-probe and 0.94% in the whole run. After lock, the mean frequency moved by 1.3% over 5 us,
-because the last code change at lock switches C_R and C_H and the loop needs its settling time,
-and lock rose at that same reference edge. lock now rises SETTLE reference cycles after the final
-code is set (``tests/test_cosim.py`` checks the gap, with a case where the last trial is
-dropped), so the whole bench measures after the loop has settled. The kick of the sample switch
-stays, and is what the row now sees.
+samples, so the lvt sample switch does not leak the hold away. The whole bench at ff_hot, split
+into divider cycles, showed two parts. Each sample kicks the hold node for one or two periods, a
+spread of 0.6% in the probe and 0.94% in the whole run. After lock the mean frequency moved by
+1.3% over 5 us, because the last code change at lock switches C_R and C_H, the loop needs its
+settling time, and lock rose at that same reference edge. Two changes were tried in clean-clone
+CI runs; neither went in.
+
+- lock raised SETTLE reference cycles after the final code (commit b88dd9b). The search and the
+  tt figures were unchanged (code 39, 1.18%, ripple 0.42%), but lock then rose at 134.0 us at
+  ss_cold, which left less than 4 us of the 140 us run to measure, so ``whole`` gave no figure
+  there. That run was stopped before ff_hot finished.
+- The same with a 2.66 pF hold and a 146 us run (commit 8620904). The VCO probe showed the sample
+  kick fall from 0.62% to 0.32%, and the ripple came out at 0.37% (ss_cold), 0.89% (tt) and
+  0.68% (ff_hot). But the larger hold slowed the loop inside the 4 us trials: the search ended
+  on code 32 at tt (5.02% off, against code 39 and 1.18%) and code 4 at ss_cold (2.42%, against
+  code 7). Start-up settling also moved from 22 to 24 us to 25 to 28 us. function_tt failed.
+
+Both changes are reverted. A smaller kick needs a sample switch that settles a larger hold within
+one VCO cycle at ss_cold, or charge cancellation, with the whole bench run at every corner.
 
 **The start-up bench reached the 30-minute default time-out.** One start-up run at ff_hot took
 31.6 minutes of wall time with other runs on the machine, against the default of 30, so a CI run

@@ -75,10 +75,8 @@ Second review
        into a step of vc. With |K_VCO| near 39 MHz/V clk_out moved by more than 10% inside
        every divider cycle, while every row averages whole divider cycles.
      - high
-     - The VCO samples vc once per divider cycle (state 8, right after phi1) onto a 2.66 pF
-       hold capacitor. The hold adds about 0.75 us of loop delay, which C_INT absorbs. lock
-       rises a settling time after the final code, so the loop has settled when the clock is
-       used.
+     - The VCO samples vc once per divider cycle (state 8, right after phi1) onto a 1.33 pF
+       hold capacitor. The hold adds about 0.75 us of loop delay, which C_INT absorbs.
      - Row ``clk_out_period_ripple`` (whole bench): met at ss_cold and tt, 2.29% at ff_hot
        against 1%, so it is on the pending list
    * - The phi1 width set by gate delay made the locked frequency depend on supply through

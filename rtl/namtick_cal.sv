@@ -5,8 +5,7 @@
 // trials sets the code, waits SETTLE reference cycles and counts VCO cycles
 // over a WINDOW-cycle window. A count above RATIO*WINDOW keeps the trial bit,
 // and the search ends on whichever of the final code c and c+1 counted nearer
-// the target, after which the code is frozen until reset_n. lock rises SETTLE
-// reference cycles after the final code is set, once the loop has settled on it.
+// the target, after which the code is frozen until reset_n.
 
 module namtick_cal #(
     parameter int START = 32,
@@ -42,7 +41,6 @@ module namtick_cal #(
         COUNTING,
         READING,
         CHOOSING,
-        FINAL,
         DONE
     } state_t;
 
@@ -60,7 +58,6 @@ module namtick_cal #(
     logic       extra;
     logic [6:0] kept;
     logic       have_dropped;
-    logic       lock_next;
     logic [COUNT_BITS-1:0] count_kept, count_dropped;
 
     // Reference-domain reset
@@ -158,7 +155,6 @@ module namtick_cal #(
             extra         <= 1'b0;
             kept          <= 7'd0;
             have_dropped  <= 1'b0;
-            lock_next     <= 1'b0;
             count_kept    <= '0;
             count_dropped <= '0;
             code          <= CODE_START;
@@ -249,25 +245,13 @@ module namtick_cal #(
                 // A tie goes to c, the last kept trial.
                 CHOOSING: begin
                     if (!have_dropped || distance_kept <= distance_dropped) begin
-                        code      <= kept;
-                        lock_next <= distance_kept <= (COUNT_BITS + 1)'(TOLERANCE);
+                        code <= kept;
+                        lock <= distance_kept <= (COUNT_BITS + 1)'(TOLERANCE);
                     end else begin
-                        code      <= kept + 7'd1;
-                        lock_next <= distance_dropped <= (COUNT_BITS + 1)'(TOLERANCE);
+                        code <= kept + 7'd1;
+                        lock <= distance_dropped <= (COUNT_BITS + 1)'(TOLERANCE);
                     end
-                    timer <= '0;
-                    state <= FINAL;
-                end
-
-                // The code changes the converter's capacitors, and the loop needs
-                // the settling time of a trial before the clock is fit to use.
-                FINAL: begin
-                    if (timer == TIMER_BITS'(SETTLE - 1)) begin
-                        lock  <= lock_next;
-                        state <= DONE;
-                    end else begin
-                        timer <= timer + 1'b1;
-                    end
+                    state <= DONE;
                 end
 
                 DONE: ;

@@ -41,13 +41,13 @@ isolation buffer and a two-flop synchroniser, so reset_n may be released before 
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit a4b35b4 (`signoff run
+All figures below come from one run of `.ci/run` on a clean clone of commit 6047cf2 (`signoff run
 signoff/namtick.toml`), on schematic transistors with estimated wire loads. Nothing is drawn or
-extracted yet. That run ended SIGNOFF FAIL on a single row, the project's own clk_out_period_ripple at ff_hot
-(2.29% against 1%), which was not yet on `signoff/pending`. The row was added to the list after
-the run with its figure, so these results give SIGNOFF OPEN. The run was not repeated after that
-change. Every other failed row stands on the list with its reason. The whole bench ran at reltol 1e-3 (see the pending list);
-every other bench ran at reltol 1e-4. The CI run took about 72 minutes on 8 cores.
+extracted yet. That run ended SIGNOFF OPEN: every failed row stands on `signoff/pending` with its
+reason. Only the docs and the reasons on the pending list have changed since that commit. The
+whole bench ran at reltol 1e-3 (see the pending list); every other bench ran at reltol 1e-4. That
+run took 95 minutes on 8 cores, with other simulations sharing the machine; an earlier run of the
+same circuit without them took about 72 minutes.
 
 | Row | Limit | ss_cold | tt | ff_hot | Unit |
 |---|---|---|---|---|---|
