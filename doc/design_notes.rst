@@ -96,8 +96,8 @@ tt and 3.9% at ss_cold (``startup`` bench, schematic). Two attempts are recorded
 - Attempt 1: a 1.8 pF ready-detect capacitor in the bias, which delays ready by several
   microseconds. ``signoff sim startup`` gave 76.6% at tt, 120.8% at ff_hot and 4.0% at ss_cold,
   with settling at 29.1 us at ss_cold, because ready then rose at 18.5 us there and at 9.4 us at
-  ff_hot, still inside the ramp. Node probes of the same run at tt found two faults that the
-  delay cannot cure. The unbiased OTA leaves its second-stage gate d2 near 0.8 V, so its output
+  ff_hot, still inside the ramp. An 11 us probe run of the same circuit at tt, saving the OTA
+  and preset nodes, found two faults that the delay cannot cure. The unbiased OTA leaves its second-stage gate d2 near 0.8 V, so its output
   sinks about 100 uA and drags the 0.8 vdda preset of vc down to about 0.65 vdda. And the C_H
   preset takes its level from the V_REF string, so the current of R1 and R2 into that tap lifts
   V_REF from 0.343 to 0.41 vdda before ready; V_REF then falls by about 120 mV when ready rises,
@@ -110,9 +110,9 @@ tt and 3.9% at ss_cold (``startup`` bench, schematic). Two attempts are recorded
   before the first samples caught up.
 
 At code 64 the locked vc is 0.37 vdda at ss_cold and 0.71 vdda at ff_hot, so no ratiometric
-preset both approaches from below at ff_hot and keeps the sampling fast at ss_cold. What remains is a VCO
-whose frequency does not follow vdda and its process corner so widely, or a preset that tracks
-the VCO; both change the loop and are left for the corner work, with the row on the pending list.
+preset both approaches from below at ff_hot and keeps the sampling fast at ss_cold. What remains
+is a VCO whose frequency does not follow vdda and its process corner so widely, or a preset that
+tracks the VCO; both change the loop and are left for the corner work, with the row on the pending list.
 
 **The clk_out period ripple is 2.29% at ff_hot.** A probe of the VCO and clock generator at
 ff_hot with vc held at its 16 MHz value through 5 kOhm showed no droop of the hold node between

@@ -41,13 +41,15 @@ isolation buffer and a two-flop synchroniser, so reset_n may be released before 
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 6047cf2 (`signoff run
+The figures below come from one run of `.ci/run` on a clean clone of commit a4b35b4 (`signoff run
 signoff/namtick.toml`), on schematic transistors with estimated wire loads. Nothing is drawn or
-extracted yet. That run ended SIGNOFF OPEN: every failed row stands on `signoff/pending` with its
-reason. Only the docs and the reasons on the pending list have changed since that commit. The
-whole bench ran at reltol 1e-3 (see the pending list); every other bench ran at reltol 1e-4. That
-run took 95 minutes on 8 cores, with other simulations sharing the machine; an earlier run of the
-same circuit without them took about 72 minutes.
+extracted yet. That run took about 72 minutes on 8 cores. Its circuits and benches are the ones
+here; since then the start-up bench has a 60-minute time-out, and the docs and pending reasons
+have changed. A later run on a clean clone of commit 6047cf2 ended SIGNOFF OPEN (every failed row
+on `signoff/pending` with its reason) and printed the same figures for every failed row and both
+stretch rows; its passing figures were not compared with this table. It took 95 minutes, with
+other simulations sharing the machine. The whole bench ran at reltol 1e-3 (see the pending list);
+every other bench ran at reltol 1e-4.
 
 | Row | Limit | ss_cold | tt | ff_hot | Unit |
 |---|---|---|---|---|---|
