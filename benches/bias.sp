@@ -11,7 +11,7 @@ vsupf vddf 0 pwl(0 0 1u 0 {1u+tfast} {vdd})
 vmeasf vddf vbiasf 0
 xbiasf vbiasf 0 ibf readyf readybf namtick_bias
 vsensef ibotaf ibf 0
-xotaf vddf 0 inpf outf outf ibotaf namtick_ota
+xotaf vddf 0 inpf outf outf ibotaf readyf readybf namtick_ota
 xdivf1 vddf inpf 0 sky130_fd_pr__res_high_po w=1 l=400 $ tap near vdd/3
 xdivf2 inpf 0 0 sky130_fd_pr__res_high_po w=1 l=200
 cloadf outf 0 2p
@@ -29,7 +29,7 @@ vsups vdds 0 pwl(0 0 1u 0 {1u+tslow} {vdd})
 vmeass vdds vbiass 0
 xbiass vbiass 0 ibs readys readybs namtick_bias
 vsenses ibotas ibs 0
-xotas vdds 0 inps outs outs ibotas namtick_ota
+xotas vdds 0 inps outs outs ibotas readys readybs namtick_ota
 xdivs1 vdds inps 0 sky130_fd_pr__res_high_po w=1 l=400 $ tap near vdd/3
 xdivs2 inps 0 0 sky130_fd_pr__res_high_po w=1 l=200
 cloads outs 0 2p

@@ -5,7 +5,7 @@ vsup vdda 0 {vdd}
 
 * bias and OTA
 xbias vdda 0 ib ready readyb namtick_bias
-xota vdda 0 vref vf out ib namtick_ota
+xota vdda 0 vref vf out ib ready readyb namtick_ota
 cready ready 0 20f
 creadyb readyb 0 20f
 

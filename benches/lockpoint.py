@@ -66,7 +66,7 @@ def body(codes, frequency: float, vdd: float, tap: int) -> str:
             f"xbias{code} vdda 0 ib{code} ready{code} readyb{code} namtick_bias",
             f"xconv{code} vdda 0 vf{code} phi1 phi1b phi2 phi2b {pins}",
             f"+ ready{code} readyb{code} vc{code} vpre_a vpre_c namtick_converter",
-            f"xota{code} vdda 0 vref vf{code} vc{code} ib{code} namtick_ota",
+            f"xota{code} vdda 0 vref vf{code} vc{code} ib{code} ready{code} readyb{code} namtick_ota",
             f"xint{code} vf{code} vc{code} 0 namtick_integrator",
             f"* the VCO input: its sample gate and 1.33 pF hold capacitor",
             f"xsn{code} vc{code} samp hold{code} 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 "

@@ -8,7 +8,7 @@ vsup vdda 0 {vdd}
 
 * open loop, DC loop closed through a 1 GH choke
 xbias1 vdda 0 ib1 ready1 readyb1 namtick_bias
-xota1 vdda 0 inp1 inn1 out1 ib1 namtick_ota
+xota1 vdda 0 inp1 inn1 out1 ib1 ready1 readyb1 namtick_ota
 vin1 inp1 0 dc {vcm} ac 1
 lfb out1 inn1 1e9
 cfb inn1 0 1
@@ -16,7 +16,7 @@ cload1 out1 0 2p
 
 * unity-gain follower for the offset
 xbias2 vdda 0 ib2 ready2 readyb2 namtick_bias
-xota2 vdda 0 inp2 out2 out2 ib2 namtick_ota
+xota2 vdda 0 inp2 out2 out2 ib2 ready2 readyb2 namtick_ota
 vin2 inp2 0 dc {vcm}
 cload2 out2 0 2p
 

@@ -11,7 +11,7 @@ rt2 t2s trim2 1k
 xvref vdda 0 trim0 trim1 trim2 vdda 0 vref vpre_a vpre_c namtick_vref
 
 * the OTA input it drives, biased from a bench resistor
-xota vdda 0 vref vref out ib namtick_ota
+xota vdda 0 vref vref out ib vdda 0 namtick_ota
 rib ib 0 1.2meg
 cout out 0 1p
 

@@ -21,22 +21,23 @@ xq4 top vss namtick_converter_mim4
 + ready readyb vc vpre_a vpre_c
 
 * R1, ten res_high_po segments of 19.0 kOhm (190 kOhm)
+* w = 1.41 um, a width that the kit's layout generator draws.
 * R2 is 0.284 R1, which puts the null of the first-order temperature coefficient near k = 0.51
 * (505 ppm/C for these segments, whose heads carry none, against 892 ppm/C for res_generic_po).
 * R_eq = k R1 - R2 is then 44 kOhm at tt. With the charge sharing of C_H and C_R the
 * switched capacitor draws 13% less than f C_R V_A, and 16 MHz falls near code 50.
 * The null moves to higher k at res high and lower k at res low, so the range is centred
 * between the slow corner's best tap and the fast corner's.
-xr1a vdda r1n1 vss sky130_fd_pr__res_high_po w=1 l=57.14
-xr1b r1n1 r1n2 vss sky130_fd_pr__res_high_po w=1 l=57.14
-xr1c r1n2 r1n3 vss sky130_fd_pr__res_high_po w=1 l=57.14
-xr1d r1n3 r1n4 vss sky130_fd_pr__res_high_po w=1 l=57.14
-xr1e r1n4 r1n5 vss sky130_fd_pr__res_high_po w=1 l=57.14
-xr1f r1n5 r1n6 vss sky130_fd_pr__res_high_po w=1 l=57.14
-xr1g r1n6 r1n7 vss sky130_fd_pr__res_high_po w=1 l=57.14
-xr1h r1n7 r1n8 vss sky130_fd_pr__res_high_po w=1 l=57.14
-xr1i r1n8 r1n9 vss sky130_fd_pr__res_high_po w=1 l=57.14
-xr1j r1n9 vf   vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr1a vdda r1n1 vss sky130_fd_pr__res_high_po_1p41 l=81.06
+xr1b r1n1 r1n2 vss sky130_fd_pr__res_high_po_1p41 l=81.06
+xr1c r1n2 r1n3 vss sky130_fd_pr__res_high_po_1p41 l=81.06
+xr1d r1n3 r1n4 vss sky130_fd_pr__res_high_po_1p41 l=81.06
+xr1e r1n4 r1n5 vss sky130_fd_pr__res_high_po_1p41 l=81.06
+xr1f r1n5 r1n6 vss sky130_fd_pr__res_high_po_1p41 l=81.06
+xr1g r1n6 r1n7 vss sky130_fd_pr__res_high_po_1p41 l=81.06
+xr1h r1n7 r1n8 vss sky130_fd_pr__res_high_po_1p41 l=81.06
+xr1i r1n8 r1n9 vss sky130_fd_pr__res_high_po_1p41 l=81.06
+xr1j r1n9 vf   vss sky130_fd_pr__res_high_po_1p41 l=81.06
 
 * R2, ten res_generic_po segments of 5.38 kOhm (53.8 kOhm)
 xr2a vf   r2n1 sky130_fd_pr__res_generic_po w=1 l=105.27
@@ -126,6 +127,17 @@ xsh3 chb3 code3 va vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xsh4 chb4 code4 va vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsh5 chb5 code5 va vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsh6 chb6 code6 va vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+
+* Hold bits preset with va
+* An off bit floats at the voltage it last had, and a bit that was never on would first join va
+* from zero and pull V_A down by up to a third. Every bit starts at the va preset instead.
+xph0 chb0 readyb vpre_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph1 chb1 readyb vpre_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph2 chb2 readyb vpre_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph3 chb3 readyb vpre_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph4 chb4 readyb vpre_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph5 chb5 readyb vpre_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph6 chb6 readyb vpre_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Start-up presets, held until the bias is ready
 * C_H is preset near its lock voltage (0.14 vdda) rather than emptied, so the loop starts near

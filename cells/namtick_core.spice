@@ -7,7 +7,7 @@ xbias  vdda vss ib_ota ready readyb namtick_bias
 xvref  vdda vss trim0 trim1 trim2 ready readyb vref vpre_a vpre_c namtick_vref
 xconv  vdda vss vf phi1 phi1b phi2 phi2b code0 code1 code2 code3 code4 code5 code6
 +      ready readyb vc vpre_a vpre_c namtick_converter
-xota   vdda vss vref vf vc ib_ota namtick_ota
+xota   vdda vss vref vf vc ib_ota ready readyb namtick_ota
 xvco   vdda vss vc samp sampb clk clk_out namtick_vco
 xclock vdda vss clk phi1 phi1b phi2 phi2b samp sampb namtick_clockgen
 

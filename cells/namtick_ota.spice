@@ -1,6 +1,6 @@
 * namtick_ota: two-stage Miller OTA, PMOS input, for the FLL integrator
 
-.subckt namtick_ota vdda vss inp inn out ib
+.subckt namtick_ota vdda vss inp inn out ib ready readyb
 
 * bias diode and current sources, unit pfet_01v8_lvt w=4 l=2 at 0.5 uA
 xmb1 ib ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 2 units take 1 uA from the bias
