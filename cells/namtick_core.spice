@@ -14,8 +14,10 @@ xclock vdda vss clk phi1 phi1b phi2 phi2b samp sampb namtick_clockgen
 xint   vf vc vss namtick_integrator
 
 * ready into the always-on domain
-* The long pull-down holds the input low while vdda is off, so the vddd inverter never floats.
-xnk ready vddd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The keeper holds the input low while vdda is off, so the vddd inverter never floats. Its gate is
+* the inverted flag, so it is off while ready is high, and the bias only fights it until ready
+* crosses the inverter's threshold.
+xnk ready readyn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpi1 readyn ready vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xni1 readyn ready vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpi2 ready_iso readyn vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

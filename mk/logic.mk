@@ -7,10 +7,10 @@ LOGIC_TB := tests/logic/tb_namtick_cal.sv
 IVERILOG ?= iverilog
 VVP ?= vvp
 
-# transistor run: 4 us settling and 4 us windows
-LOGIC_RUN_PARAMS := SETTLE=4 WINDOW=4
+# transistor run: 32 us start wait, 4 us settling and 4 us windows
+LOGIC_RUN_PARAMS := START=32 SETTLE=4 WINDOW=4
 
-.PHONY: cosim logic-test logic-reset logic-ready
+.PHONY: cosim logic-test logic-reset logic-ready logic-wake
 
 cosim: $(COSIM_BUILD)/namtick_cal_run.vvp $(COSIM_BUILD)/namtick_cal.vvp
 
@@ -44,3 +44,9 @@ logic-ready: $(LOGIC_BUILD)/tb_run.vvp
 	$(VVP) -n $< +cases=ready > $(LOGIC_BUILD)/ready.log
 	grep -E '^failures = [0-9]+$$' $(LOGIC_BUILD)/ready.log
 	grep -qE '^(PASS|FAIL): late ready: no trial before ready$$' $(LOGIC_BUILD)/ready.log
+
+# Prints the failures of sleep and wake: lock low from ready's fall until the wake count, code kept.
+logic-wake: $(LOGIC_BUILD)/tb_run.vvp
+	$(VVP) -n $< +cases=wake > $(LOGIC_BUILD)/wake.log
+	grep -E '^failures = [0-9]+$$' $(LOGIC_BUILD)/wake.log
+	grep -qE '^(PASS|FAIL): wake with a reference: code [0-9]+ kept' $(LOGIC_BUILD)/wake.log

@@ -1,14 +1,19 @@
 `timescale 1ns / 1ps
 
-// Successive-approximation search of the C_R code. Once the synchronised
-// ready flag has been high for START reference cycles, each of the seven
-// trials sets the code, waits SETTLE reference cycles and counts VCO cycles
-// over a WINDOW-cycle window. A count above RATIO*WINDOW keeps the trial bit,
-// and the search ends on whichever of the final code c and c+1 counted nearer
-// the target, after which the code is frozen until reset_n.
+// Successive-approximation search of the C_R code. Each of seven trials sets
+// the code, waits SETTLE reference cycles and keeps its bit when the VCO
+// counts more than RATIO*WINDOW cycles in WINDOW reference cycles, and the
+// search freezes whichever of c and c+1 counted nearer, raising lock SETTLE
+// cycles later. The first trial waits START cycles after ready, because the
+// clock runs about 1% fast while the supply ramps, and we wait out the ramp
+// rather than repeat counts, since two counts on one ramp read the same error.
+// lock falls with ready in sleep and rises at wake after WAKE VCO cycles, and
+// only reset_n starts a search.
 
 module namtick_cal #(
-    parameter int START = 32,
+    // ready rises at 1.0 V or more, so 1024 us outlasts the rest of a 1 ms
+    // ramp and the 30 us start-up after it.
+    parameter int START = 1024,
     parameter int SETTLE = 16,
     parameter int WINDOW = 64,
     parameter int RATIO = 16,
@@ -16,7 +21,10 @@ module namtick_cal #(
     // quantisation. The nearest code of a healthy range always meets it, and
     // a search pinned at either end of the range does not.
     parameter int TOLERANCE = (RATIO * WINDOW * 35 + 9999) / 10000 + 1,
-    parameter int STABLE = 1
+    parameter int STABLE = 1,
+    // Start-up settles within 30 us and can pass 45 MHz on the way (ff_hot),
+    // so it may last 1350 cycles. 2048 leaves half as much again.
+    parameter int WAKE = 2048
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,
@@ -33,6 +41,8 @@ module namtick_cal #(
     localparam logic [6:0] CODE_START = 7'd64;
     localparam int STABLE_BITS = $clog2(STABLE + 1);
     localparam logic [STABLE_BITS-1:0] STABLE_DONE = STABLE_BITS'(STABLE);
+    localparam int WAKE_BITS = $clog2(WAKE + 1);
+    localparam logic [WAKE_BITS-1:0] WAKE_LAST = WAKE_BITS'(WAKE - 1);
 
     typedef enum logic [2:0] {
         WAIT_READY,
@@ -41,6 +51,7 @@ module namtick_cal #(
         COUNTING,
         READING,
         CHOOSING,
+        FINAL,
         DONE
     } state_t;
 
@@ -59,6 +70,12 @@ module namtick_cal #(
     logic [6:0] kept;
     logic       have_dropped;
     logic [COUNT_BITS-1:0] count_kept, count_dropped;
+    logic       chosen_in_tolerance, in_tolerance;
+    logic       settled;
+    logic       first_wake;
+    logic       wake_reset_n;
+    logic [WAKE_BITS-1:0] wake_count;
+    logic       awake;
 
     // Reference-domain reset
     // Assertion is asynchronous so that lock and code are defined at once,
@@ -134,6 +151,7 @@ module namtick_cal #(
     assign trial = extra ? 7'd0 : (kept | (7'd1 << bit_index));
     assign measured = ack_seen ? sample : '0;
     assign keep_bit = measured > COUNT_TARGET;
+    assign settled = state == FINAL && timer == TIMER_BITS'(SETTLE - 1);
 
     function automatic logic [COUNT_BITS:0] distance(input logic [COUNT_BITS-1:0] count);
         return (count > COUNT_TARGET) ? {1'b0, count - COUNT_TARGET}
@@ -158,7 +176,8 @@ module namtick_cal #(
             count_kept    <= '0;
             count_dropped <= '0;
             code          <= CODE_START;
-            lock          <= 1'b0;
+            chosen_in_tolerance <= 1'b0;
+            in_tolerance  <= 1'b0;
         end else begin
             case (state)
                 WAIT_READY: begin
@@ -245,13 +264,25 @@ module namtick_cal #(
                 // A tie goes to c, the last kept trial.
                 CHOOSING: begin
                     if (!have_dropped || distance_kept <= distance_dropped) begin
-                        code <= kept;
-                        lock <= distance_kept <= (COUNT_BITS + 1)'(TOLERANCE);
+                        code                <= kept;
+                        chosen_in_tolerance <= distance_kept <= (COUNT_BITS + 1)'(TOLERANCE);
                     end else begin
-                        code <= kept + 7'd1;
-                        lock <= distance_dropped <= (COUNT_BITS + 1)'(TOLERANCE);
+                        code                <= kept + 7'd1;
+                        chosen_in_tolerance <= distance_dropped <= (COUNT_BITS + 1)'(TOLERANCE);
                     end
-                    state <= DONE;
+                    timer <= '0;
+                    state <= FINAL;
+                end
+
+                // The final code switches C_R and C_H, so the loop gets the
+                // settling time of a trial before lock rises.
+                FINAL: begin
+                    if (settled) begin
+                        in_tolerance <= chosen_in_tolerance;
+                        state        <= DONE;
+                    end else begin
+                        timer <= timer + 1'b1;
+                    end
                 end
 
                 DONE: ;
@@ -260,5 +291,33 @@ module namtick_cal #(
             endcase
         end
     end
+
+    // Lock through sleep and wake
+    // ready clears these flags asynchronously, because vco_clk stops with vdda
+    // and ref_clk is absent after power-on. first_wake stands in for the wake
+    // count until ready first falls, so the count never delays the search's
+    // own lock. Neither release is synchronised. first_wake loads only at the
+    // end of the search, and on the first VCO edge after ready rises only bit 0
+    // of the counter can change.
+    assign wake_reset_n = reset_n & ready;
+
+    always_ff @(posedge ref_clk or negedge wake_reset_n) begin
+        if (!wake_reset_n)
+            first_wake <= 1'b0;
+        else if (settled)
+            first_wake <= 1'b1;
+    end
+
+    always_ff @(posedge vco_clk or negedge wake_reset_n) begin
+        if (!wake_reset_n) begin
+            wake_count <= '0;
+            awake      <= 1'b0;
+        end else if (!awake) begin
+            wake_count <= wake_count + 1'b1;
+            awake      <= wake_count == WAKE_LAST;
+        end
+    end
+
+    assign lock = in_tolerance & (first_wake | awake);
 
 endmodule

@@ -47,9 +47,11 @@ def code_at(plot, index):
 
 
 # 16 MHz lies at position, and the nearer code is the expected one. 0.1 has
-# every trial dropped and needs the extra window at code 0.
-@pytest.mark.parametrize("position, expected", [(40.9, 41), (87.1, 87), (0.1, 0)])
-def test_search_locks(tmp_path, image, position, expected):
+# every trial dropped and needs the extra window at code 0. At 40.2 the last
+# trial, 41, is dropped and the final choice steps the code back to 40.
+@pytest.mark.parametrize("position, expected, steps_back",
+                         [(40.9, 41, False), (87.1, 87, False), (0.1, 0, False), (40.2, 40, True)])
+def test_search_locks(tmp_path, image, position, expected, steps_back):
     plot = run_deck(tmp_path, position)
     time = plot["time"]
 
@@ -69,3 +71,11 @@ def test_search_locks(tmp_path, image, position, expected):
     for bit in range(7):
         level = plot[f"code{bit}"][after]
         assert np.all((level < 0.05) | (level > VDDD - 0.05))
+
+    # lock follows the final choice by the run build's 4 us of settling
+    codes = np.array([code_at(plot, index) for index in range(len(time))])
+    changes = time[1:][codes[1:] != codes[:-1]]
+    gap = rises[0] - changes[changes < rises[0]][-1]
+    assert gap > 3.9e-6, f"lock rose {1e6 * gap:.2f} us after the last code change"
+    if steps_back:
+        assert gap < 4.1e-6, f"lock rose {1e6 * gap:.2f} us after the final choice"

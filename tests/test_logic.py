@@ -13,7 +13,23 @@ BENCH = ROOT / "tests" / "logic" / "tb_namtick_cal.sv"
 
 BUILDS = {
     "run": {"START": 32, "SETTLE": 4, "WINDOW": 4},
-    "product": {"START": 32, "SETTLE": 16, "WINDOW": 64},
+    "product": {"START": 1024, "SETTLE": 16, "WINDOW": 64},
+}
+
+# Deliberate test bugs, each one line of a copy of the RTL
+BUGS = {
+    "lock_next_cycle": (
+        "lock rises one reference cycle after the final code",
+        "assign settled = state == FINAL && timer == TIMER_BITS'(SETTLE - 1);",
+        "assign settled = state == FINAL;"),
+    "lock_through_sleep": (
+        "lock ignores ready once the search is over",
+        "assign wake_reset_n = reset_n & ready;",
+        "assign wake_reset_n = reset_n;"),
+    "search_at_wake": (
+        "a ready flag that falls after the search starts it over",
+        "DONE: ;",
+        "DONE: if (!ready_sync) state <= WAIT_READY;"),
 }
 
 SUMMARY = re.compile(r"^(unknown_outputs|checks|failures) = (\d+)$")
@@ -26,12 +42,25 @@ def tool(name):
     return path
 
 
-def build(tmp_path, params):
+def build(tmp_path, params, rtl=RTL):
     image = tmp_path / "tb.vvp"
     overrides = [f"-Ptb_namtick_cal.{key}={value}" for key, value in params.items()]
     subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", "tb_namtick_cal", *overrides,
-                    "-o", str(image), str(RTL), str(BENCH)], check=True)
+                    "-o", str(image), str(rtl), str(BENCH)], check=True)
     return image
+
+
+def buggy_rtl(tmp_path, name):
+    what, line, replacement = BUGS[name]
+    text = RTL.read_text()
+    assert text.count(line) == 1, f"{name}: the line to change is not in the RTL once"
+    copy = tmp_path / "namtick_cal_bug.sv"
+    copy.write_text(f"// Deliberate test bug: {what}.\n" + text.replace(line, replacement))
+    return copy
+
+
+def failed_cases(failed):
+    return {line[len("FAIL: "):].split(":")[0] for line in failed}
 
 
 def run(image, *args):
@@ -62,12 +91,15 @@ def test_every_case(tmp_path, name):
     assert not failed, "\n".join(failed)
     assert summary["unknown_outputs"] == 0
     # reset, nine searches with their lock checks, slow start, late ready,
-    # stopped reference and frozen code
-    assert len(passed) >= 25
+    # stopped reference, frozen code, later lock, sleep and wake, drifting count
+    assert len(passed) >= 43
     for case in ("pair 3-4, 4 nearer", "pair 3-4, 3 nearer", "pair 0-1, 0 nearer",
                  "pair 0-1, 1 nearer", "pair 126-127, 127 nearer", "pair 126-127, 126 nearer",
                  "slow start", "late ready: no trial before ready", "stopped reference: code holds",
-                 "stopped reference: lock stays low", "frozen"):
+                 "stopped reference: lock stays low", "frozen", "later lock: final choice stepped",
+                 "later lock: lock rose", "sleep: lock low 1 ns", "sleep: lock low while",
+                 "wake: lock rose after", "wake: lock low through start-up", "wake: code",
+                 "wake with a reference: code", "drifting count"):
         assert any(line.startswith(f"PASS: {case}") for line in passed), case
 
 
@@ -83,6 +115,29 @@ def test_short_start_misses_slow_loop(tmp_path):
     params = dict(BUILDS["run"], START=2)
     summary, passed, failed = run(build(tmp_path, params))
     assert [line for line in failed if line.startswith("FAIL: slow start")]
+
+
+def test_short_start_misses_drifting_count(tmp_path):
+    # The product's search with the transistor run's START counts on the ramp.
+    params = dict(BUILDS["product"], START=32)
+    summary, passed, failed = run(build(tmp_path, params))
+    assert "drifting count" in failed_cases(failed)
+
+
+def test_short_wake_count_misses_start_up(tmp_path):
+    params = dict(BUILDS["run"], WAKE=64)
+    summary, passed, failed = run(build(tmp_path, params), "+cases=wake")
+    assert [line for line in failed if line.startswith("FAIL: wake: lock low through start-up")]
+
+
+@pytest.mark.parametrize("name, cases", [
+    ("lock_next_cycle", {"later lock"}),
+    ("lock_through_sleep", {"sleep", "second sleep"}),
+    ("search_at_wake", {"wake with a reference"}),
+])
+def test_bug_fails(tmp_path, name, cases):
+    summary, passed, failed = run(build(tmp_path, BUILDS["run"], buggy_rtl(tmp_path, name)))
+    assert cases <= failed_cases(failed), "\n".join(failed)
 
 
 def test_synthesis(tmp_path):

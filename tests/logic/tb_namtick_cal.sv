@@ -1,19 +1,29 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of namtick_cal around a behavioural VCO.
-// +cases=reset runs the reset test alone, +cases=ready adds the late ready case, and anything
-// else runs every case.
+// +cases=reset runs the reset test alone, +cases=ready adds the late ready case, +cases=wake adds
+// sleep and wake, and anything else runs every case.
 
 module tb_namtick_cal #(
-    parameter int START = 32,
+    parameter int START = 1024,
     parameter int SETTLE = 16,
-    parameter int WINDOW = 64
+    parameter int WINDOW = 64,
+    parameter int WAKE = 2048
 );
 
     localparam real F_TARGET = 16.0e6;
     localparam real F_MAX = 120.0e6;
     localparam real F_STOPPED = 1.0e4;
     localparam real TARGET_COUNT = 16.0 * WINDOW;
+
+    // Start-up at wake runs the ring at its ff_hot peak until it has settled.
+    localparam real F_STARTUP = 45.0e6;
+    localparam real STARTUP_TIME = 30.0e3;
+
+    // On a 1 ms ramp to 1.95 V, ready rises at 1.0 V with 487 us of ramp
+    // left, and the clock runs about 1% fast until the ramp ends.
+    localparam real DRIFT = 1.01;
+    localparam real DRIFT_TIME = 500.0e3;
 
     // A 4 us window counts 64 cycles, so one count is 1.6% of the target.
     // The short-window build uses a 12% code step to keep the nearer code
@@ -31,7 +41,8 @@ module tb_namtick_cal #(
     namtick_cal #(
         .START (START),
         .SETTLE(SETTLE),
-        .WINDOW(WINDOW)
+        .WINDOW(WINDOW),
+        .WAKE  (WAKE)
     ) dut (
         .ref_clk(ref_clk),
         .reset_n(reset_n),
@@ -51,6 +62,8 @@ module tb_namtick_cal #(
     bit   ramping = 1'b0;
     real  ramp_start = 0.0;
     real  ramp_time = 20.0e3;
+    real  startup_end = 0.0;
+    real  drift_end = 0.0;
 
     function automatic real freq_of_code(input real position, input int value);
         real f;
@@ -65,6 +78,10 @@ module tb_namtick_cal #(
         if (!vco_on || $isunknown(code))
             return 0.0;
         f = freq_of_code(target_position, code);
+        if ($realtime < startup_end)
+            f = F_STARTUP;
+        else if ($realtime < drift_end)
+            f = f * DRIFT;
         if (ramping) begin
             share = ($realtime - ramp_start) / ramp_time;
             if (share < 1.0)
@@ -156,12 +173,14 @@ module tb_namtick_cal #(
 
     real search_time;
 
-    initial search_time = 1.0e3 * (START + 8 * (SETTLE + WINDOW + 10) + 20);
+    initial search_time = 1.0e3 * (START + 8 * (SETTLE + WINDOW + 10) + SETTLE + 20);
 
     task automatic restart();
         ready = 1'b0;
         vco_on = 1'b0;
         ramping = 1'b0;
+        startup_end = 0.0;
+        drift_end = 0.0;
         #1000 reset_n = 1'b0;
         #2000 reset_n = 1'b1;
         #1000;
@@ -191,7 +210,7 @@ module tb_namtick_cal #(
         target_position = 40.6;
         ready = 1'b1;
         vco_on = 1'b1;
-        #(0.5 * search_time);
+        #(1.0e3 * (START + 3 * (SETTLE + WINDOW)));
         #123.4 reset_n = 1'b0;
         #0.001 count_unknown("after reset_n fell during a search");
         check(lock === 1'b0 && code === 7'd64, "lock low and code 64 at once in reset");
@@ -296,18 +315,145 @@ module tb_namtick_cal #(
         check(!code_moved && code === held, "frozen: code holds through ready and VCO changes");
     endtask
 
+    // Later lock
+    logic [6:0] code_last = 7'bx;
+    logic [6:0] code_previous = 7'bx;
+    real  code_time = 0.0;
+    real  lock_time = 0.0;
+
+    always @(code) begin
+        code_previous = code_last;
+        code_last = code;
+        code_time = $realtime;
+    end
+
+    always @(posedge lock)
+        lock_time = $realtime;
+
+    // The last trial, code+1, is dropped here, so the final choice steps the code back.
+    task automatic later_lock(input real position);
+        int expected;
+        real gap;
+        lock_time = 0.0;
+        run_search(position, "later lock");
+        expected = nearer_code(position);
+        check(code_previous === 7'(expected + 1),
+              $sformatf("later lock: final choice stepped from %0d to %0d", code_previous, code));
+        gap = lock_time - code_time;
+        check(lock_time > 0.0 && gap > 1.0e3 * SETTLE - 1.0 && gap < 1.0e3 * SETTLE + 1.0,
+              $sformatf("later lock: lock rose %.1f ns after the final code", gap));
+    endtask
+
+    // Sleep and wake
+    bit   sleeping = 1'b0;
+    bit   wake_trial = 1'b0;
+    bit   lock_asleep = 1'b0;
+    bit   counting_wake = 1'b0;
+    int   wake_cycles = 0;
+
+    always @(posedge dut.window)
+        if (sleeping)
+            wake_trial = 1'b1;
+
+    always @(code)
+        if (sleeping)
+            wake_trial = 1'b1;
+
+    always @(posedge lock)
+        if (sleeping && !ready)
+            lock_asleep = 1'b1;
+
+    always @(posedge vco_clk)
+        if (counting_wake && lock !== 1'b1)
+            wake_cycles++;
+
+    task automatic sleep(input string name);
+        lock_asleep = 1'b0;
+        ready = 1'b0;
+        #1 check(lock === 1'b0, $sformatf("%s: lock low 1 ns after ready fell", name));
+        #1000 vco_on = 1'b0;
+        #100.0e3;
+        check(!lock_asleep && lock === 1'b0, $sformatf("%s: lock low while ready is low", name));
+    endtask
+
+    task automatic wake(input string name);
+        real woke;
+        woke = $realtime;
+        startup_end = woke + STARTUP_TIME;
+        wake_cycles = 0;
+        counting_wake = 1'b1;
+        lock_time = 0.0;
+        vco_on = 1'b1;
+        ready = 1'b1;
+        while (lock !== 1'b1 && $realtime - woke < 4.0 * WAKE / F_TARGET * 1.0e9)
+            #100;
+        counting_wake = 1'b0;
+        check(lock === 1'b1 && wake_cycles == WAKE,
+              $sformatf("%s: lock rose after %0d VCO cycles from ready, %0d expected",
+                        name, wake_cycles, WAKE));
+        if (lock_time > woke)
+            check(lock_time - woke > STARTUP_TIME,
+                  $sformatf("%s: lock low through start-up, rose %.1f us after ready",
+                            name, (lock_time - woke) / 1.0e3));
+        else
+            check(1'b0, $sformatf("%s: lock low through start-up, but lock never rose", name));
+    endtask
+
+    task automatic sleep_wake(input real position);
+        logic [6:0] held;
+        run_search(position, "sleep and wake");
+        held = code;
+        check(lock === 1'b1, "sleep and wake: lock high before sleep");
+
+        // The reference is gone once the search is over.
+        ref_run = 1'b0;
+        #5000;
+        sleeping = 1'b1;
+        wake_trial = 1'b0;
+        sleep("sleep");
+        wake("wake");
+        #(search_time);
+        check(!wake_trial && code === held,
+              $sformatf("wake: code %0d kept, no trial", code));
+
+        // A reference at wake must not start a search either.
+        ref_run = 1'b1;
+        sleep("second sleep");
+        wake("wake with a reference");
+        #(search_time);
+        check(!wake_trial && code === held && lock === 1'b1,
+              $sformatf("wake with a reference: code %0d kept, no trial, lock high", code));
+        sleeping = 1'b0;
+    endtask
+
+    // Drifting count
+    task automatic drifting_count(input real position);
+        int expected;
+        target_position = position;
+        expected = nearer_code(position);
+        restart();
+        ready = 1'b1;
+        vco_on = 1'b1;
+        drift_end = $realtime + DRIFT_TIME;
+        #(search_time);
+        check(code === 7'(expected), $sformatf("drifting count: code %0d, expected %0d",
+                                               code, expected));
+    endtask
+
     string cases;
 
     initial begin
         if (!$value$plusargs("cases=%s", cases))
             cases = "all";
-        $display("parameters START %0d SETTLE %0d WINDOW %0d TOLERANCE %0d step %.3f",
-                 START, SETTLE, WINDOW, dut.TOLERANCE, STEP);
+        $display("parameters START %0d SETTLE %0d WINDOW %0d WAKE %0d TOLERANCE %0d step %.3f",
+                 START, SETTLE, WINDOW, WAKE, dut.TOLERANCE, STEP);
 
         reset_test();
 
         if (cases == "ready") begin
             late_ready(91.3);
+        end else if (cases == "wake") begin
+            sleep_wake(64.05);
         end else if (cases != "reset") begin
             run_search(3.95, "pair 3-4, 4 nearer");
             run_search(3.25, "pair 3-4, 3 nearer");
@@ -322,6 +468,9 @@ module tb_namtick_cal #(
             late_ready(91.3);
             stopped_reference(58.2);
             frozen(17.9);
+            later_lock(40.2);
+            sleep_wake(64.05);
+            drifting_count(63.3);
         end
 
         $display("unknown_outputs = %0d", unknown_outputs);
