@@ -6,12 +6,13 @@ CONFIG := signoff/namtick.toml
 
 include mk/logic.mk
 include mk/vco_clockgen.mk
+include mk/layout.mk
 
 .PHONY: all build sim test pytest signoff lock clean
 
 all: build
 
-build: cosim
+build: cosim layout
 
 # Whole circuit at tt: frequency, code and lock
 sim: build

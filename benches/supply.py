@@ -6,20 +6,20 @@ import sys
 from namtick import measure
 from namtick.spice import Corner
 from lockpoint import locked
+from trim import first_guess, trim_point
 
 SUPPLIES = [1.5, 1.65, 1.8, 1.95]
 REFERENCE = 1.8
 CODE = 64
-TAP = 3
-FIRST_GUESS = 17e6
 
 
 def main() -> int:
     corner = Corner()
+    tap, r_eq = trim_point(corner)
     points = []
-    guess = FIRST_GUESS
+    guess = first_guess(r_eq, CODE)
     for vdd in SUPPLIES:
-        frequency = locked(corner, [CODE], guess, vdd, corner.temp, TAP, f"supply{vdd:.2f}")[CODE]
+        frequency = locked(corner, [CODE], guess, vdd, corner.temp, tap, f"supply{vdd:.2f}")[CODE]
         points.append((vdd, frequency))
         guess = frequency
     reference = dict(points)[REFERENCE]

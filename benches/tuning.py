@@ -6,26 +6,24 @@ import sys
 from namtick import measure
 from namtick.spice import Corner
 from lockpoint import locked
+from trim import first_guess, trim_point
 
 # codes a step apart lock within 0.7% of each other and share a run
 GROUPS = [(0, 1), (31, 32), (63, 64), (95, 96), (127,)]
-TAP = 3
-
-# nominal array: C_0 of 144.5 effective units, 21.5 MHz at code 0 at tt
-UNITS = 144.5
-FIRST_GUESS = 21.5e6
+TARGET = 16e6
 
 
 def main() -> int:
     corner = Corner()
+    tap, r_eq = trim_point(corner)
     results = {}
     for codes in GROUPS:
+        guess = first_guess(r_eq, codes[0])
         if results:
+            # scale the last lock point by the array rather than trust the first guess twice
             last = max(results)
-            guess = results[last] * (UNITS + last) / (UNITS + codes[0])
-        else:
-            guess = FIRST_GUESS
-        results.update(locked(corner, codes, guess, corner.vdd, corner.temp, TAP, "tuning"))
+            guess *= results[last] / first_guess(r_eq, last)
+        results.update(locked(corner, codes, guess, corner.vdd, corner.temp, tap, "tuning"))
 
     with open(corner.folder / "tuning.csv", "w") as table:
         table.write("code,frequency_hz\n")
@@ -36,6 +34,8 @@ def main() -> int:
     print(f"max_step_pct = {measure.max_step_pct(pairs):.4f}")
     print(f"f_code0_mhz = {results[0] / 1e6:.4f}")
     print(f"f_code127_mhz = {results[127] / 1e6:.4f}")
+    margin = min(results[0] / TARGET - 1, 1 - results[127] / TARGET)
+    print(f"range_margin_pct = {100 * margin:.4f}")
     return 0
 
 

@@ -7,10 +7,14 @@ Namtick whole circuit with the search logic
 vddd vddd 0 {vddd}
 vdda vdda 0 pwl(0 0 2u {vdd})
 
-* Trim pins at the mid tap (3), static in the vdda domain
-rt0 vdda trim0 10k
-rt1 vdda trim1 10k
-rt2 trim2 0 10k
+* Trim pins, static in the vdda domain, at the mid tap unless the bench sets another
+.param trim0=1 trim1=1 trim2=0
+vt0 trim0s 0 pwl(0 0 2u {trim0*vdd})
+vt1 trim1s 0 pwl(0 0 2u {trim1*vdd})
+vt2 trim2s 0 pwl(0 0 2u {trim2*vdd})
+rt0 trim0s trim0 10k
+rt1 trim1s trim1 10k
+rt2 trim2s trim2 10k
 
 xcore vdda vddd 0 trim0 trim1 trim2 code0 code1 code2 code3 code4 code5 code6 clk_out ready_iso
 + namtick_core

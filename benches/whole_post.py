@@ -10,7 +10,8 @@ import numpy as np
 from namtick import measure
 
 TARGET = 16e6
-SETTLED = 2e-6
+# lock rises a settling time after the final code, so the figures start at lock
+MEASURE = 6e-6
 
 
 def main() -> int:
@@ -21,8 +22,8 @@ def main() -> int:
     rises = measure.crossings(time, lock, vdd / 2)
     if len(rises) != 1:
         raise measure.MeasureError(f"lock rose {len(rises)} times, once expected")
-    start = rises[0] + SETTLED
-    if time[-1] - start < 4e-6:
+    start = rises[0]
+    if time[-1] - start < MEASURE:
         raise measure.MeasureError(f"lock rose at {rises[0] * 1e6:.1f} us, too late to measure")
 
     code = 0

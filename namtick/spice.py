@@ -69,12 +69,17 @@ def run(deck: str, name: str, folder: Path) -> Path:
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    check_log(log_path, result.returncode)
+    return log_path
+
+
+def check_log(log_path: Path, returncode: int) -> None:
+    """Raise if an ngspice run exited badly or left an error in its log."""
     text = log_path.read_text(errors="replace")
     bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
-    if result.returncode != 0 or bad:
-        detail = "; ".join(bad[:3]) or f"exit {result.returncode}"
-        raise SimulationError(f"{deck_path}: {detail}")
-    return log_path
+    if returncode != 0 or bad:
+        detail = "; ".join(bad[:3]) or f"exit {returncode}"
+        raise SimulationError(f"{log_path}: {detail}")
 
 
 def measured(log_path: Path, name: str) -> float:

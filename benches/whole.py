@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Whole circuit with the search logic, at the tap that the corner's temperature trim picks."""
+
+import os
+import re
+import sys
+
+from namtick.spice import ROOT, Corner, run
+from trim import best_tap, trim_params
+
+import whole_post
+
+DECK = ROOT / "benches" / "whole.sp"
+
+# tighter than the deck's own set, to show that the search ends on the same code
+TIGHT_OPTIONS = ".options reltol=1e-4 method=gear"
+TIGHT_STEP = "0.25n"
+
+
+def main() -> int:
+    corner = Corner()
+    tap = best_tap(corner)
+    text = DECK.read_text().replace("$ROOT", str(ROOT))
+    if "--tight" in sys.argv[1:]:
+        text, options = re.subn(r"^\.options .*$", TIGHT_OPTIONS, text, flags=re.MULTILINE)
+        text, steps = re.subn(r"^(tran \S+ \S+ \S+) \S+$", rf"\1 {TIGHT_STEP}", text,
+                              flags=re.MULTILINE)
+        if options != 1 or steps != 1:
+            raise SystemExit("whole.sp: expected one .options line and one tran line")
+    lines = text.splitlines()
+    # the title, the core include and the end line come from the corner's deck
+    body = [line for line in lines[1:] if not line.startswith(".include") and line != ".end"]
+    body.append(trim_params(tap))
+    run(corner.deck(lines[0], "\n".join(body)), "whole", corner.folder)
+    os.environ["SIGNOFF_DIR"] = str(corner.folder)
+    return whole_post.main()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
