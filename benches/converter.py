@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Locked frequency of the converter alone, with V_F held at V_REF, at the codes of the carries.
+"""Locked frequency of the converter alone, with V_F held at V_REF, at the carries and both ends.
 
 The switch phases run at a fixed VCO frequency and a stiff bench source holds V_F at tap 3 of
 the V_REF string. The mean current that the source supplies over whole divider cycles is what R1
@@ -14,6 +14,7 @@ from namtick import measure
 from namtick.spice import Corner, SimulationError, measured, run
 
 GROUPS = [(0, 1), (31, 32), (63, 64), (95, 96)]
+TOP = 127
 
 # tap 3 of the V_REF string (101 of 295 units) and the hold preset tap (42 units)
 REFERENCE = 101 / 295
@@ -28,9 +29,9 @@ CYCLES = 4
 EDGE = 0.3e-9
 DRIVER = 300
 
-# first guess: C_0 of about 155 effective units, 17 to 20 MHz at code 0 at tt
-UNITS = 155.0
-FIRST_GUESS = 18.8e6
+# first guess: C_0 of about 145 effective units, and code 0 at 17 to 27 MHz across the corners
+UNITS = 145.0
+FIRST_GUESS = 21e6
 
 # A root is found once the two runs nearest to it lie within 2.5% of each other and either
 # bracket it or one lies within 0.1% of it.
@@ -151,7 +152,7 @@ def locked(corner: Corner, codes, guess: float) -> dict:
 def main() -> int:
     corner = Corner()
     results = {}
-    for codes in GROUPS:
+    for codes in GROUPS + [(TOP,)]:
         if results:
             last = max(results)
             guess = results[last] * (UNITS + last) / (UNITS + codes[0])
@@ -168,8 +169,10 @@ def main() -> int:
         step = 100 * abs(results[high] - results[low]) / results[low]
         print(f"step_{low}_{high}_pct = {step:.4f}")
     print(f"max_step_pct = {measure.max_step_pct(pairs):.4f}")
+    print(f"span_pct = {measure.span_pct([results[0], results[TOP]]):.4f}")
     print(f"f_code0_mhz = {results[0] / 1e6:.4f}")
     print(f"f_code96_mhz = {results[96] / 1e6:.4f}")
+    print(f"f_code{TOP}_mhz = {results[TOP] / 1e6:.4f}")
     return 0
 
 

@@ -5,7 +5,7 @@ set r1_segments 10
 set r1_length 74.59
 set r2_segments 10
 set r2_length 96.64
-set c0_units 144
+set c0_units 132
 set bits 7
 
 set out build/layout
@@ -162,6 +162,8 @@ set array_height [expr {$rows * $pitch_y}]
 # code. Every bit bus and bit track therefore runs between a shield on vss and a shield on the
 # fixed part of its array (cr or va). The two couplings then cancel in the weight, because the
 # bit trades the one to cr for the one to vss when it is switched in.
+# Each bit bus sits nearer its shield on the fixed part, which offsets what it couples to vss
+# through the layers below.
 set reference_nets [list cr]
 set hold_nets [list va]
 for {set k 0} {$k < $bits} {incr k} {
@@ -182,9 +184,11 @@ foreach nets [list $reference_nets $hold_nets] {
     set bus_y($c0) $y
     set shield_rows($c0) {}
     for {set k 0} {$k < $bits} {incr k} {
-        set y [expr {$y + 0.85 + 0.35}]
+        # the bus of the fixed part is wider than a shield row
+        set near [expr {$k ? 0.85 : 0.9}]
+        set y [expr {$y + ($k % 2 ? 1.2 : $near)}]
         set bus_y([lindex $nets [expr {$k + 1}]]) $y
-        set y [expr {$y + 0.85}]
+        set y [expr {$y + ($k % 2 ? $near : 1.2)}]
         lappend shield_rows($c0) [list [shield_net $nets [expr {$k + 1}]] $y]
     }
     set y [expr {$y + 0.85 + 0.35}]
@@ -201,9 +205,11 @@ set lower_top [expr {$y - $bus_pitch + 0.3}]
 # Units sit on a 0.4 um m4 track in their column's channel through an m3 jumper, and the
 # tracks end on their net's bus. Dummies tie their top plate to the m4 spine of the bottom plate.
 # The fixed part uses the first slot, bit k slot 2k + 1, and the shields the even slots between.
+# A shield runs down only as far as the tracks beside it, which keeps the fixed part light.
 proc draw_array {x0 nets} {
     global columns rows core_columns core_rows map unit_cell unit_half_x unit_half_y
     global pitch_x pitch_y channel track_pitch bus_y vss_high used shield_rows array_width
+    global array_top
     set c0 [lindex $nets 0]
     set spine_low [expr {$pitch_y / 2.0 - 4.14}]
     set spine_high [expr {($rows - 0.5) * $pitch_y + 4.14}]
@@ -230,7 +236,7 @@ proc draw_array {x0 nets} {
             via3 $stub $y
             rect metal3 [expr {$track - 0.25}] [expr {$y - 0.2}] [expr {$stub + 0.25}] [expr {$y + 0.2}]
             via3 $track $y
-            if {$net && ![dict exists $lowest $net]} {dict set lowest $net $y}
+            if {![dict exists $lowest $net]} {dict set lowest $net $y}
         }
         rect metal3 $left [expr {$pitch_y / 2.0 - $unit_half_y}] [expr {$x + $unit_half_x}] $vss_high
         rect metal4 [expr {$x + 4.43}] $spine_low [expr {$x + 4.91}] $spine_high
@@ -240,7 +246,13 @@ proc draw_array {x0 nets} {
             set shield [expr {$first_slot + 2 * $j * $track_pitch}]
             set net [shield_net $nets $j]
             set half [expr {$j ? 0.15 : 0.2}]
-            rect metal4 [expr {$shield - $half}] $spine_low [expr {$shield + $half}] $shield_top
+            set bottom $array_top
+            foreach neighbour [list $j [expr {$j + 1}]] {
+                if {[dict exists $lowest $neighbour]} {
+                    set bottom [expr {min($bottom, [dict get $lowest $neighbour] - $pitch_y / 2.0)}]
+                }
+            }
+            rect metal4 [expr {$shield - $half}] [expr {max($bottom, $spine_low)}] [expr {$shield + $half}] $shield_top
             via3 $shield $bus_y($net)
             lappend used($net) $shield
             foreach row $shield_rows($c0) {
@@ -249,6 +261,7 @@ proc draw_array {x0 nets} {
             }
         }
         dict for {net y} $lowest {
+            if {!$net} continue
             set track [expr {$first_slot + (2 * $net - 1) * $track_pitch}]
             set top $bus_y([lindex $nets $net])
             lappend used([lindex $nets $net]) $track
@@ -258,12 +271,52 @@ proc draw_array {x0 nets} {
     }
     foreach row $shield_rows($c0) {
         set y [lindex $row 1]
-        rect metal3 [expr {$x0 + $channel}] [expr {$y - 0.2}] [expr {$x0 + $array_width}] [expr {$y + 0.2}]
+        rect metal3 [expr {$x0 + 0.5}] [expr {$y - 0.2}] [expr {$x0 + $array_width}] [expr {$y + 0.2}]
+    }
+}
+
+# Trim combs
+# The small bits carry a switch, its risers and a bus for only a few units, so they came out
+# heavier per unit than the large bits. Each bit gets an m4 finger between fingers of the fixed
+# part in the empty channel of the ring column, and the finger's length takes the excess off.
+# Lower bits sit nearer the array, so no bit bus passes another bit's finger.
+# Lengths are in um below the top of the array, set from the extracted weight of every bit.
+set comb_pitch 0.7
+set trims {
+    crb0 46 crb1 55 crb2 80 crb3 89 crb4 118 crb5 114
+    chb0 71 chb1 79 chb2 104 chb3 110 chb4 143 chb5 124
+}
+
+proc fixed_finger {net x} {
+    global bus_y used shield_rows pitch_y
+    rect metal4 [expr {$x - 0.15}] [expr {$pitch_y / 2.0 - 4.14}] [expr {$x + 0.15}] \
+        [expr {[lindex $shield_rows($net) end 1] + 0.25}]
+    via3 $x $bus_y($net)
+    lappend used($net) $x
+}
+
+proc draw_comb {x0 nets} {
+    global channel comb_pitch trims bus_y used array_top
+    set c0 [lindex $nets 0]
+    set x [expr {$x0 + $channel - 1.2}]
+    fixed_finger $c0 $x
+    foreach net [lrange $nets 1 end] {
+        set x [expr {$x - $comb_pitch}]
+        if {[dict exists $trims $net]} {
+            rect metal4 [expr {$x - 0.15}] [expr {$array_top - [dict get $trims $net]}] \
+                [expr {$x + 0.15}] [expr {$bus_y($net) + 0.25}]
+            via3 $x $bus_y($net)
+            lappend used($net) $x
+        }
+        set x [expr {$x - $comb_pitch}]
+        fixed_finger $c0 $x
     }
 }
 
 draw_array 0 $reference_nets
 draw_array $array_width $hold_nets
+draw_comb 0 $reference_nets
+draw_comb $array_width $hold_nets
 set arrays_right [expr {2 * $array_width}]
 
 # Switches
