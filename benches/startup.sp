@@ -25,12 +25,13 @@ cload clk_out 0 100f
 * the search logic's vco_clk input
 cin ready_iso 0 5f
 
-.options reltol=1e-4 chgtol=1e-16 method=gear
+* the tolerance set of the whole bench, which keeps the clock generator's edges resolved
+.options reltol=1e-4 method=trap
 .save v(clk_out) v(xcore.vc) v(xcore.vf) v(xcore.vref) v(xcore.ready) v(vdda)
 .control
 set num_threads=1
 set filetype=binary
-tran 1n 40u 0 3n
+tran 1n 40u 0 0.5n
 write startup.raw
 .endc
 .end

@@ -21,11 +21,11 @@ HOLD = 20e-6
 FREQUENCY_PCT = 0.05
 RIPPLE_POINTS = 0.1
 
-REFERENCE = ("reference", "reltol=1e-5", 0.1e-9)
+REFERENCE = ("reference", "reltol=1e-5 method=gear", 0.1e-9)
 CANDIDATES = [
-    ("rel3_step0p5", "reltol=1e-3", 0.5e-9),
-    ("rel3_step1", "reltol=1e-3", 1e-9),
-    ("rel4_step1", "reltol=1e-4", 1e-9),
+    ("rel4_trap_step0p5", "reltol=1e-4 method=trap", 0.5e-9),
+    ("rel3_trap_step0p2", "reltol=1e-3 method=trap", 0.2e-9),
+    ("rel4_gear_step0p5", "reltol=1e-4 method=gear", 0.5e-9),
 ]
 
 
@@ -47,7 +47,7 @@ def body(options: str, step: float) -> str:
         "ready_iso namtick_core",
         "cload clk_out 0 100f",
         "cin ready_iso 0 5f",
-        f".options {options} method=gear",
+        f".options {options}",
         ".control",
         "set num_threads=1",
         "set filetype=binary",

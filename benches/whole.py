@@ -13,7 +13,7 @@ import whole_post
 DECK = ROOT / "benches" / "whole.sp"
 
 # tighter than the deck's own set, to show that the search ends on the same code
-TIGHT_OPTIONS = ".options reltol=1e-4 method=gear"
+TIGHT_OPTIONS = ".options reltol=3e-5 method=trap"
 TIGHT_STEP = "0.25n"
 
 

@@ -49,15 +49,16 @@ rc0 code0_g code0 1k
 rlock lock lock_pin 1k
 clock lock_pin 0 5f
 
-* reltol is ngspice's default here, not the 1e-4 of the other benches: at 1e-4 this run needs more
-* than 100 minutes a corner. chgtol stays low for the latch nodes.
-.options reltol=1e-3 chgtol=1e-16 method=gear
+* The clock generator's latch nodes hold less charge than the step control watches, so a step
+* across a clock edge can flip a latch. The step limit keeps every edge resolved; the tolerance
+* study (make tolerance-study) chose this set against reltol 1e-5 and a 0.1 ns step.
+.options reltol=1e-4 method=trap
 .save v(clk_out) v(lock_pin) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(ready_iso) v(xcore.vc) v(xcore.vf) v(xcore.vref) v(xcore.phi1) i(vdda) v(vdda)
 .control
 set num_threads=1
 set filetype=binary
-tran 1n 140u 0 3n
+tran 1n 146u 0 0.5n
 write whole.raw
 .endc
 .end

@@ -5,6 +5,10 @@
 * sample and hold
 xsn vc samp hold vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt so the gate still conducts at 1.5 V, -40 C
 xsp vc sampb hold vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet width to balance charge injection
+* Half-size dummies on the hold side, driven by the opposite phase, take back the channel
+* charge and gate overlap that the switches dump on the hold as they open.
+xdn hold sampb hold vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xsn
+xdp hold samp hold vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xsp
 * Hold capacitor on MIM rather than MOS, because a MOS gate would deplete at one end of the vc range.
 * Top plate (c0) on hold, referred to vdda like the V-to-I source, so supply steps move both alike.
 xch0 hold vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8                $ 10 units of 133 fF, 1.33 pF

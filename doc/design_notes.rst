@@ -13,6 +13,21 @@ and res_high_po 13%. Taps centred on x = 1/3 missed the slow corner. The eight t
 k = 0.4975 to 0.5526 around the middle of the three nulls, and the best tap is 7 at ss_cold and 3
 at tt and ff_hot.
 
+**The range missed 16 MHz at the tap in use.** The benches ran at tap 3, while the temperature
+bench picked tap 7 at ss_cold, where code 0 locked at 14.67 MHz. Each bench that locks the loop
+(tuning, supply, whole) now finds its tap from the converter's own null, the same way the
+temperature bench does (``benches/trim.py``), at the 1.8 V of the temperature row. With R1 at the
+drawable width of 1.41 um the slow corner picks tap 6, and tuning at ss_cold gave 15.10 to
+8.07 MHz, still below 16 MHz. R1 and R2 were both scaled by 0.9225, which keeps the null, and
+the schematic with estimated wire loads then gave 16.32 to 8.73 MHz at ss_cold (tap 6) and
+29.19 to 15.60 MHz at ff_hot (tap 3), a range margin of 2.0% and 2.5%.
+
+**A hold bit first joined va from zero.** An off bit of C_H floats at the voltage it last had,
+and a bit that has never been on sits near zero. By charge sharing alone, an empty 32-unit bit
+that joins the 208 units of code 64 lowers V_A by 13%, which the loop first reads as a fast
+clock; the whole run of finding 20 showed the frequency falling after the change from 64 to 32
+before it rose. Every hold bit is now preset with va from the same tap until ready.
+
 **The switched capacitor draws less than f C_R V_A.** With C_H equal to C_R, the charge that
 C_R takes at phi1 halves V_A, and V_A has not recovered when phi1 ends, so the lock frequency
 came out about 13% above 1/(R_eq C_R). R1 and R2 were scaled up together, which keeps their
@@ -53,10 +68,49 @@ in from below.
 
 **Flip-flops flipped between long time steps.** The counter in the clock generator sometimes
 toggled twice in one VCO cycle when the VCO drove it, and the phases then stalled for
-microseconds. A latch node holds about 2 fC, below ngspice's default chgtol of 10 fC, so the
-step control did not watch those nodes and the solution jumped to the other stable state over a
-3 ns step. The same run with a 0.5 ns step, or with chgtol = 1e-16, counts correctly.
-chgtol = 1e-16 is set for every simulation in ``signoff/namtick.toml`` and costs no time.
+microseconds. A latch node holds about 2 fC, and ngspice's step control weighs each capacitor's
+charge error against trtol times chgtol (70 fC with the defaults), so neither the latch nodes nor
+the clock nets ever limit the step. A step that crosses a clock edge then lands the latch in
+either of its two states. The first cut set chgtol = 1e-16 for every simulation, which made the
+step control watch every small node of the circuit and set the whole bench's time step.
+
+We now limit the step instead, in the two benches that run the clock generator in the loop. The
+clock generator bench alone at tt (5.6 us, one run each) shows where the edge lies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Divider
+     - CPU
+   * - reltol 1e-4, 0.5 ns step, trap
+     - 16 in every cycle
+     - 54 s
+   * - reltol 1e-4, 0.5 ns step, gear
+     - 16 in every cycle
+     - 67 s
+   * - reltol 2e-4, 0.5 ns step, trap
+     - 16 in every cycle
+     - 41 s
+   * - reltol 1e-4, 0.7 ns step, trap
+     - one cycle of 12
+     - 46 s
+   * - reltol 1e-4, 1 ns step
+     - 8 in every cycle
+     -
+   * - reltol 1e-3, 0.5 ns step
+     - 2 to 21
+     -
+   * - reltol 1e-3, chgtol 1e-16, 3 ns step (the first cut's whole bench)
+     - 16, then 8 from the sixth cycle
+     - 76 s
+   * - reltol 1e-3, 0.2 ns step, trap
+     - 16 in every cycle
+     - 52 s
+
+ngspice's voltage-based truncation (``newtrunc``) and trtol = 1 did not help. Local clock
+inverters in each flip-flop, which shorten the skew between ck and its complement from a buffer
+stage to one light inverter, did not help either and added 1.4 uA, so they were not kept.
 
 **A three-stage ring started from its operating point can sit still.** The VCO bench started
 from a DC operating point took 3.8 us to begin oscillating, because the operating point is the
@@ -81,6 +135,21 @@ The tighter tolerance for this bench stays on the pending list.
 **The span at ss_cold read 29.6% because the integrator started at the top of its swing.** The
 driven bench first started vc at the VCO preset of 0.8 vdda, which is 1.2 V at 1.5 V and leaves
 the OTA without gain, so high codes read low. vc now starts mid-swing in those benches.
+
+**The lock-point search stopped within 0.5% of its answer.** The tuning, supply and temperature
+benches took the secant root as found once it lay within 0.5% of a tried frequency, and over the
+5% brackets that the search passes through the drift of vc is not linear. The search
+(``namtick/roots.py``) now refines each code's root until two probes on either side of zero
+drift lie at most 0.02% apart, and returns a probe whose drift is below what the bracket's slope
+gives for 0.01% of frequency. ``tests/test_roots.py`` drives it with a bent drift of known root
+from either side.
+
+**Probes that shared a run moved each other.** With one frequency per probe in a shared deck, a
+code's drift moved by up to 500 V/s (about 0.8% of frequency) between runs at nearly the same
+frequency. The OTA inputs couple the switching of V_F into the 140 kOhm tap of the V_REF string,
+and the probes shared one string. Every probe now has its own string and runs alone, which is
+also faster, because a run's time points follow the edges of all its clocks and its matrix grows
+with its copies. A run of one probe takes 4 to 6 s at tt, against about 30 s for four.
 
 **The driven benches read a transient once the OTA waited for ready.** With the OTA biased only
 after ready, 6 us of settling left part of its wake-up in the drift, which put the 1.5 V point of
@@ -135,6 +204,13 @@ CI runs; neither went in.
 
 Both changes are reverted. A smaller kick needs a sample switch that settles a larger hold within
 one VCO cycle at ss_cold, or charge cancellation, with the whole bench run at every corner.
+
+**The sample switch kicked the hold.** The VCO's sample gate dumps its channel charge and the
+overlap of its gate edges on the 1.33 pF hold as it opens. Half-size dummy devices on the hold
+side, driven by the opposite phase, take that charge back. The loop held at code 64 for 20 us
+(the tolerance-study deck, schematic) then gave a period ripple of 0.27% against 0.51% at tt and
+0.39% against 0.91% at ff_hot, with the mean frequency within 0.02%. The loop is not slowed,
+because the hold and its switch are unchanged.
 
 **The start-up bench reached the 30-minute default time-out.** One start-up run at ff_hot took
 31.6 minutes of wall time with other runs on the machine, against the default of 30, so a CI run
