@@ -2,9 +2,9 @@
 
 # Values that may still move
 set r1_segments 10
-set r1_length 74.59
+set r1_length 71.56
 set r2_segments 10
-set r2_length 96.64
+set r2_length 92.59
 set c0_units 132
 set bits 7
 
