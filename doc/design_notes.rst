@@ -38,6 +38,33 @@ ratio and the null, until 16 MHz fell near code 41 at tt.
 sensitive to rho, so codes 31 and 32 were 0.47% apart while codes 0 and 1 were 0.67%. C_H is now
 an exact copy of C_R.
 
+**The drawn array lost its binary weights.** Every bit carries a switch, its risers, a bus and
+one riser in each column it uses, whatever its size, and the even bits' buses sat nearer their
+vss shield. Extracted, bit 0 came out 3.8% (C_R) and 7.2% (C_H) heavier than a unit of bit 6,
+and the carries fell to 0.25 to 0.57 units. Each bus now sits nearer its shield on the fixed part,
+a shield runs down only as far as the tracks beside it, and each of bits 0 to 5 gets an m4 finger
+between fingers of the fixed part, with lengths set from the extracted weights. Every bit is
+then within 0.7% of binary at tt, and within 1.0% at ss_cold, by an AC probe of the extracted
+netlist.
+
+**The extracted fixed part took the span.** The wiring at cr and va (3.5 and 3.6 pF in the first
+layout, 2.9 and 3.0 pF now) raised the effective C_0 to about 160 units and pulled the step down
+to 0.65%. C_0 is now 132 unit cells, which gives about 144 effective units at tt. The wiring
+does not follow the MIM corner (a unit is 159.7 fF at ss_cold and 123.6 fF at ff_hot), so the
+effective C_0 moves from 142.9 to 145.9 units and the span from 30.6% at ss_cold to 30.1% at
+ff_hot (converter bench, extracted). The resistors were then scaled twice more on the tuning
+bench with the extracted converter. The second scaling moved the null of ff_hot across the
+boundary between taps 3 and 2, which raised its range by 3.3%, so the third one re-centred on
+tap 6 at ss_cold and tap 2 at ff_hot.
+
+**Unrelated m3 near a MIM top plate broke capm.11.** The first array put each unit's stub via
+0.65 um from its capm, and Magic's full rules flag unrelated m3 within 1.34 um of a MIM top
+plate. The stub via now sits 1.4 um clear of the unit, which widens the channel.
+
+**The generator's lower gate contact is below the m1 area minimum.** With only the upper gate
+contact wired, the lower pad alone (0.29 x 0.23 um) failed met1.6 on every switch. The script
+extends it with 0.33 um of m1.
+
 **The span and the step leave a window of 3.7%.** The effective C_0 is 144.5 unit cells,
 including switch junctions and the wire estimates, which gives a largest step of 0.686% and a
 span of 30.1% at ss_cold. The range is centred so that 16 MHz lies inside it at the best tap of
@@ -226,9 +253,29 @@ OTA and VCO is pfet_01v8_lvt, so the circuits fit in 1.5 V at ss_cold.
 built from shorter ones in series (two of l = 8 um in the VCO floor, two of l = 15 um in the bias
 pull-up).
 
+**The OTA's offset spread is 1.5 to 1.9 mV.** Twenty fixed-seed samples of an open-loop offset
+deck gave 1.91 mV at tt for today's pair (80 um2 a side of pfet_01v8_lvt and an lvt mirror in
+moderate inversion), against the 0.3 mV that supply sensitivity under mismatch needs. One attempt
+is recorded and was not adopted. Ten pfet_01v8_lvt of w = 50, l = 10 a side (5000 um2) with
+their bulk on vdda, a regular-NMOS mirror of four w = 7, l = 20 in series a side in strong
+inversion, a 4.2 pF, 100 kOhm Miller network, a 6 uA second stage, clamps that hold the first
+stage at its balance point while ready is low, and a 17 pF capacitor from V_REF to vss gave
+sigma(Vos) of 0.20 mV over 40 samples at tt and at ss_cold (with a two-column mirror), systematic
+offsets of -0.04 to +0.05 mV, integrator phase margins of 74, 80 and 69 deg and gains of 81, 82
+and 70 dB at tt, ss_cold and ff_hot. With the bulk on the tail instead, the 11 pF of gate a side
+dragged V_REF through its 140 kOhm and the margin fell to 57 deg at tt. But the supply bench read
+1.63 %/V at tt with it, against about 0.5 %/V with today's OTA, and the cause was not found, so
+the locked supply row would have been lost. The start-up bench was not run on it.
+
 **The OTA lost gain at 0.42 V common mode at ff_hot.** With regular NMOS in the mirror the input
 pair neared triode and the gain fell to 64 dB. An nfet_01v8_lvt mirror of w = 4, l = 8 raised it
 to 74 dB and cut the offset spread from 2.3 mV to 1.5 mV.
+
+**The ready pull-down drew 7 uA while the oscillator ran.** Its gate was on vddd, so it sank
+7.1 uA at tt and 8.1 uA at ff_hot from the ready driver. It is now a keeper gated by the inverted
+flag, so it is off once ready is high (19 fA at tt in a small deck of the bias and the crossing)
+and still holds the input at 0 V while vdda is off. ready_iso still rises within 32 ns of the
+bias's own flag on the 1 ms ramp.
 
 **ready rose before the bias current had settled on slow ramps.** The first qualifier tripped at
 0.8 V and idled at mid-rail. A level-shifted NMOS threshold of two gate voltages replaced it.
@@ -252,6 +299,24 @@ Both thresholds are now 0.5 vddd.
 
 **reset_n low from time zero never reached the Verilog model.** It now starts high and falls at
 100 ns.
+
+**lock rose with the final code.** The final choice can step the code back from the last trial,
+which switches C_R and C_H, and lock rose at that same reference edge while the loop was still
+settling. At ff_hot that left clk_out about 1.3% off. lock now rises SETTLE reference cycles after
+the final choice (4 us in the transistor run). The testbench and the d_cosim test check the gap
+on a search that steps back.
+
+**lock stayed high through sleep.** Nothing cleared lock once the search was done, so it read high
+while vdda was off and through start-up at wake. lock now falls as soon as ready falls. At wake
+the reference is absent, so a counter on clk_out, cleared while ready is low, raises lock again
+after 2048 cycles. That is 45 us even at the 45 MHz that start-up can reach at ff_hot. The
+search's own lock does not wait for this count, and no search starts at wake.
+
+**A slow supply ramp skewed the first trials.** On the 1 ms ramp, ready rises at 1.0 to 1.24 V,
+and the clock runs about 1% fast until the ramp ends. A count taken then could keep bit 6 wrongly.
+The product now waits 1024 reference cycles after ready. We did not use a repeated count,
+because two counts on the same ramp read the same error. The transistor run keeps START = 32 on
+its 2 us ramp.
 
 **Each trial took 15 reference cycles.** The count was read after three stable samples. The
 counter has stopped before the returned enable can fall, so one stable sample is enough, and a

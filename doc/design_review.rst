@@ -91,3 +91,84 @@ Second review
        two-flop synchroniser in the logic, and the START count begins only once it is high.
        The port table states that the search waits for ready.
      - Row ``search_waits_for_ready`` (logic testbench case with ready held low for 700 us)
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read as netlists and run again under several tolerance sets, with
+a short mismatch trial and drive runs of the lock-point benches. Each case below names what the
+design does about it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The range missed 16 MHz at the tap in use: tap 7 at ss_cold gave 14.67 to 7.88 MHz,
+       while the benches ran at tap 3.
+     - high
+     - Every locking bench finds the corner's tap from the converter's null. The resistors are
+       scaled so that 16 MHz lies inside the range at each corner's best tap, with the drawn
+       array's wiring.
+     - Row ``range_margin`` (tuning bench, extracted converter); ``function`` at every corner
+   * - sigma(Vos) of about 1.5 mV made supply sensitivity depend on mismatch (0.05 to
+       0.69 %/V over six samples at tt).
+     - high
+     - Not fixed yet. One re-sized OTA reached 0.20 mV but moved the nominal supply
+       sensitivity to 1.63 %/V, and was not adopted (design notes).
+     - Row ``supply_sensitivity_mismatch``, on the pending list
+   * - Start-up overshot by 86% at tt and 139% at ff_hot: an unbiased OTA sank about 100 uA,
+       the C_H preset hung on the V_REF string, and the presets let go during the ramp.
+     - high
+     - Not fixed yet; two attempts are recorded in the design notes.
+     - Rows ``startup_overshoot`` (pending) and ``startup_settle``
+   * - lock rose before the loop had settled on the frozen code.
+     - medium
+     - lock rises SETTLE reference cycles after the final code; the whole bench measures from
+       lock.
+     - Testbench case "later lock"; ``tests/test_cosim.py``; ``clk_out_period_ripple``
+   * - The VCO's sample switch kicked its hold by about 0.94% at ff_hot.
+     - medium
+     - Half-size dummy devices on the hold side, driven by the opposite phase.
+     - ``clk_out_period_ripple`` at every corner
+   * - chgtol = 1e-16 set the whole bench's time step, and CI took 72 to 95 minutes.
+     - high
+     - The latch nodes' charge lies below what the step control watches. The whole and
+       startup benches now limit the step to 0.5 ns at reltol 1e-4 (trap), chosen by a study
+       against reltol 1e-5 and 0.1 ns.
+     - ``make tolerance-study`` (``doc/results/tolerance_study.rst``); CI wall time in the
+       README
+   * - The whole bench ran at reltol 1e-3 against the tightened tolerance that the frequency
+       measurement asks for.
+     - medium
+     - Closed by the same study.
+     - ``doc/results/tolerance_study.rst``
+   * - On a 1 ms supply ramp the product's first trials were counted on a clock about 1% fast.
+     - high
+     - The product's search waits 1024 reference cycles after ready, so the ramp has ended.
+     - Testbench case "drifting count"
+   * - lock stayed high through sleep and wake.
+     - medium
+     - lock falls with ready and rises at wake after 2048 clk_out cycles; the code is kept.
+     - Row ``lock_waits_for_wake`` (testbench case "sleep and wake")
+   * - The ready pull-down sank 7.0 uA from the ready buffer whenever the oscillator ran.
+     - low
+     - A keeper gated by the inverted flag, off while ready is high.
+     - ``power`` at tt
+   * - The driven lock-point benches read the locked frequency to about 0.5%.
+     - high
+     - Each root is refined to a bracket of 0.02% and checked at 0.01% of frequency.
+     - ``tests/test_roots.py``; supply, tuning and tc at every corner
+   * - The transistor search decided on a loop that had not settled after a code change.
+     - high
+     - Partly addressed: every hold bit is preset with va, so a bit that joins for the first
+       time no longer pulls V_A down. The settling of the loop itself is unchanged.
+     - Whole bench at two tolerance sets (``make whole-tight``)
+   * - R1 could not be drawn at w = 1 um.
+     - medium
+     - R1 is res_high_po_1p41, and the null, taps and range were re-centred on it.
+     - ``resistor_null``, ``temperature_coefficient``, ``range_margin``; LVS of the drawn
+       converter
