@@ -153,11 +153,13 @@ schedule (phi1 in states 1 to 7, samp in 8, phi2 in 9 to 15) through 300 Ohm wit
 A run takes a few seconds, and the clock generator and VCO are proven in the closed-loop
 ``startup`` and ``whole`` benches.
 
-**The whole bench did not finish in 100 minutes at reltol 1e-4.** The whole circuit with the
-search runs about 135 us, and at reltol 1e-4 that took more than 100 CPU minutes at tt. The whole
-bench now runs at ngspice's default reltol of 1e-3 with chgtol kept at 1e-16, which halves the
-time. Its frozen frequency is still taken over whole divider cycles from interpolated crossings.
-The tighter tolerance for this bench stays on the pending list.
+**The whole bench is the longest run.** At the studied set (reltol 1e-4, 0.5 ns, trap) the whole
+circuit at tt took about 50 CPU minutes for its 146 us on a loaded machine, against a budget of
+25. The first 20 us of the same deck took 268 s and 84.6k time points with the search logic in
+d_cosim, and 181 s and 58.6k points with the code lines held by sources instead. Every clk_out
+edge becomes an event of the adc_bridge, and each event puts a breakpoint into the analog time
+axis, after which ngspice restarts with short steps. The CPU budget of the whole bench is not
+met.
 
 **The span at ss_cold read 29.6% because the integrator started at the top of its swing.** The
 driven bench first started vc at the VCO preset of 0.8 vdda, which is 1.2 V at 1.5 V and leaves

@@ -36,6 +36,12 @@ only the ``.options`` line and the step changed, on one thread each of a shared 
      - 0
      - 625 s
      - yes
+   * - reltol 2e-4, 0.5 ns, trap, KLU
+     - +0.0002%
+     - +0.128 points
+     - 0
+     - 366 s
+     - no (ripple)
    * - reltol 1e-3, 0.2 ns, trap
      - +0.002%
      - +0.143 points

@@ -33,11 +33,19 @@ V_REF string. After reset a successive-approximation search sets the 7-bit code 
 | reset_n | input | vddd | power-on reset, starts one search, which waits for ready |
 | trim[2:0] | input | vdda | static tap of the V_REF string |
 | clk_out | output | vdda | 16 MHz clock, 100 fF load |
-| lock | output | vddd | high once the search has frozen a code whose count lies within tolerance |
+| lock | output | vddd | high SETTLE reference cycles after the search has frozen a code whose count lies within tolerance; low while ready is low, and high again at wake after 2048 clk_out cycles |
 | code[6:0] | output | vddd | frozen frequency code, held while vddd is up |
 
 The search starts only once the bias has raised ready, which crosses into vddd through an
-isolation buffer and a two-flop synchroniser, so reset_n may be released before vdda is up.
+isolation buffer with a keeper and a two-flop synchroniser, so reset_n may be released before
+vdda is up. The product's search then waits 1024 reference cycles, so a slow supply ramp has
+ended before the first trial. A wake from sleep starts no search: the code is kept, and lock
+rises again once clk_out has run 2048 cycles.
+
+The converter core is drawn in Magic (`layout/namtick_converter.tcl`), and every bench that uses
+it simulates its extracted netlist (capacitance only). R1 is res_high_po at 1.41 um, a width the
+kit's generator draws. Each locking bench finds the corner's best tap of the V_REF string itself,
+from the converter's own temperature null.
 
 ## Results
 
@@ -98,19 +106,34 @@ failed is on `signoff/pending`.
     make sim     # whole circuit with the search at tt: frequency, code and lock
     make test    # pytest, then signoff run on signoff/namtick.toml, then the pending list
 
-`.ci/run` installs the Python packages in `requirements.txt` and calls `make test`.
-`make vco-curve` records the VCO tuning curve at ss_cold and ff_hot in `doc/results/`, and
-`python3 doc/plots.py RUN/spec` redraws `doc/plots/*.png` from the run folders of a sign-off run.
+`make signoff` runs `signoff run` on every configuration in `signoff/`: `namtick.toml` (the
+specification's rows, kind models) and `namtick_converter.toml` (the drawn converter: DRC, LVS,
+extraction and its own step and span rows, kind analog). `.ci/run` installs what the project
+uses and calls `make test`.
+
+Longer runs are make targets whose results are recorded in `doc/results/`:
+
+| Target | What it records |
+|---|---|
+| `make tolerance-study` | the loop held at one code under candidate ngspice tolerances against reltol 1e-5 and 0.1 ns (`tolerance_study.rst`) |
+| `make whole-tight` | the whole bench at tt at its own tolerance set and at reltol 3e-5 with 0.25 ns (`whole_tight_tt.txt`) |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`crossings.rst`) |
+| `make vco-curve` | the VCO tuning curve at ss_cold and ff_hot |
+| `make layout layout-png` | the converter GDS under build/layout and its picture in `doc/plots/layout.png` |
+
+`python3 doc/plots.py RUN/spec` redraws `doc/plots/tuning.png` and `startup.png` from the run
+folders of a sign-off run.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and namtick_core.spice, which joins them |
+| layout/ | the Magic script of the converter core and the script that draws its picture |
 | rtl/ | namtick_cal.sv, the search logic |
 | benches/ | ngspice decks, their posts and the command benches |
-| namtick/ | measure.py (raw files and clock measurements) and spice.py (command-bench runs) |
+| namtick/ | measure.py (raw files and clock measurements), spice.py (command-bench runs) and roots.py (lock-point search) |
 | tests/ | pytest, Icarus testbenches, cases/ and the planted faults |
-| signoff/ | namtick.toml, the locked limits and the pending list |
+| signoff/ | namtick.toml, namtick_converter.toml, the locked limits and the pending list |
 | doc/ | design review, design notes and recorded results |
-| mk/ | make fragments for the logic and the VCO curve |
+| mk/ | make fragments for the logic, the layout and the VCO curve |
