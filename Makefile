@@ -68,10 +68,11 @@ whole-tight: build
 # Each block's shortest bench at the crossings of the ranges, recorded in doc/results
 CROSSING_CORNERS := tt,ss_cold_high,ff_hot_low,ff_passives_high,ss_passives_low
 CROSSING_BENCHES := bias,ota_ac,integrator,clockgen,resistors,taps,tuning
+CROSSING_JOBS ?= 8
 
 .PHONY: crossings
 crossings: build
 	rm -rf build/crossings
-	-$(SIGNOFF) sim benches/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSING_CORNERS) --out build/crossings
+	-$(SIGNOFF) sim benches/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings
 	mkdir -p doc/results
 	$(PYTHON) benches/crossings_report.py build/crossings/spec $(CROSSING_CORNERS) $(CROSSING_BENCHES)

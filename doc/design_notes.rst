@@ -154,8 +154,8 @@ A run takes a few seconds, and the clock generator and VCO are proven in the clo
 ``startup`` and ``whole`` benches.
 
 **The whole bench is the longest run.** At the studied set (reltol 1e-4, 0.5 ns, trap) the whole
-circuit at tt took about 50 CPU minutes for its 146 us on a loaded machine, against a budget of
-25. The first 20 us of the same deck took 268 s and 84.6k time points with the search logic in
+circuit at tt took 48 minutes of wall time on one thread for its 146 us, with other runs sharing
+the machine, against a budget of 25 CPU minutes. The first 20 us of the same deck took 268 s and 84.6k time points with the search logic in
 d_cosim, and 181 s and 58.6k points with the code lines held by sources instead. Every clk_out
 edge becomes an event of the adc_bridge, and each event puts a breakpoint into the analog time
 axis, after which ngspice restarts with short steps. The CPU budget of the whole bench is not
