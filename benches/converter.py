@@ -12,6 +12,7 @@ import sys
 
 from namtick import measure
 from namtick.spice import Corner, SimulationError, measured, run
+from lockpoint import DRIVER, EDGE, phase
 
 GROUPS = [(0, 1), (31, 32), (63, 64), (95, 96)]
 TOP = 127
@@ -25,9 +26,6 @@ READY = 0.5e-6
 SETTLE = 10e-6
 CYCLES = 4
 
-# edges and output resistance of the clock generator's buffers
-EDGE = 0.3e-9
-DRIVER = 300
 
 # first guess: C_0 of about 145 effective units, and code 0 at 17 to 27 MHz across the corners
 UNITS = 145.0
@@ -38,13 +36,6 @@ FIRST_GUESS = 21e6
 BRACKET = 0.025
 NEAR = 1e-3
 RUNS = 6
-
-
-def phase(name: str, vdd: float, period: float, first: int, states: int, inverted: bool) -> str:
-    low, high = (vdd, 0) if inverted else (0, vdd)
-    width = states * period - EDGE
-    return (f"v{name} {name}s 0 pulse({low} {high} {first * period:.6e} {EDGE} {EDGE} "
-            f"{width:.6e} {16 * period:.6e})\nr{name} {name}s {name} {DRIVER}")
 
 
 def body(codes, frequency: float, vdd: float) -> tuple[str, float, float]:
