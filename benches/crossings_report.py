@@ -44,9 +44,12 @@ def main() -> int:
         "Crossings",
         "=========",
         "",
-        "Each block's shortest bench on schematic transistors at the crossings of the",
-        "specification's ranges (``benches/crossings.toml``). Rows judged only at typical are",
-        "shown for reference. A run that gave no figure is listed as failed.",
+        "Each block's shortest bench on schematic transistors, with the converter extracted, at",
+        "the crossings of the specification's ranges (``benches/crossings.toml``): ss at -40 C and",
+        "1.95 V with high passives, ff at 85 C and 1.5 V with low passives, ff devices with high",
+        "passives and ss devices with low passives, both at 1.8 V and 25 C. Figures with a row of",
+        "the specification are judged against its limit, the others are shown as printed. A run",
+        "that printed no figure is listed as such.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -57,18 +60,19 @@ def main() -> int:
     failures = 0
     for bench in benches:
         runs = {corner: figures(spec_folder / bench / corner) for corner in corners}
-        names = [name for name in dict.fromkeys(n for run in runs.values() for n in run)
-                 if f"{bench}.{name}" in bounds]
+        names = list(dict.fromkeys(n for run in runs.values() for n in run))
+        judged = [name for name in names if f"{bench}.{name}" in bounds]
         if not names:
-            lines += [f"   * - ``{bench}``", "     - run failed"] + ["     - no figure"] * len(corners)
-            failures += 1
+            lines += [f"   * - ``{bench}``", "     - no figure from any run"]
+            lines += ["     - no figure"] * len(corners)
+            failures += len(corners)
             continue
-        for name in names:
-            rows = bounds[f"{bench}.{name}"]
-            limit = "; ".join(
+        for name in judged or names:
+            rows = bounds.get(f"{bench}.{name}", [])
+            limit = "; ".join(dict.fromkeys(
                 " and ".join(part for part in (f"at least {row['min']}" if "min" in row else "",
                                                f"at most {row['max']}" if "max" in row else "")
-                             if part) for row in rows)
+                             if part) for row in rows)) or "no row"
             cells = []
             for corner in corners:
                 if name not in runs[corner]:
@@ -76,7 +80,7 @@ def main() -> int:
                     failures += 1
                 else:
                     value = runs[corner][name]
-                    cells.append(f"{value:.4g} ({verdict(value, rows)})")
+                    cells.append(f"{value:.4g} ({verdict(value, rows)})" if rows else f"{value:.4g}")
             lines += [f"   * - ``{bench}.{name}``", f"     - {limit}"] + [f"     - {c}" for c in cells]
     Path("doc/results/crossings.rst").write_text("\n".join(lines) + "\n")
     print(f"crossings: {failures} runs without a figure")
