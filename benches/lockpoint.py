@@ -3,8 +3,8 @@
 The switch phases follow the clock generator's schedule in whole cycles of a fixed VCO
 frequency, and the integrator runs open, so vc drifts
 at a rate set by the mean current that the converter leaves on C_INT. The loop locks where
-that drift is zero. Each copy of the loop in a run has its own phase sources, so every probe
-of the root search has its own frequency. The VCO's input devices load
+that drift is zero, and each probe of the root search runs at its own frequency. The VCO's
+input devices load
 vc and sample it as in the core. A whole free-running ring is left out because its edges,
 unrelated to the clock, would triple the number of time points.
 """
@@ -105,9 +105,8 @@ def body(probes, vdd: float, tap: int) -> tuple[str, float]:
 def drifts(corner: Corner, probes, vdd: float, temp: float, tap: int, name: str) -> dict:
     """Mean slope of vc over whole divider cycles, in V/s, for each probe.
 
-    Every probe runs alone, because the time points of a run follow the edges of all its clocks
-    and the matrix grows with its copies, so one run of four probes costs about four times four
-    runs of one.
+    Every probe runs alone. A run's time points follow the edges of all its clocks and its matrix
+    grows with its copies, so a deck of four probes cost several times four decks of one.
     """
     result = {}
     for index, (code, frequency) in enumerate(probes):

@@ -25,7 +25,7 @@ the schematic with estimated wire loads then gave 16.32 to 8.73 MHz at ss_cold (
 **A hold bit first joined va from zero.** An off bit of C_H floats at the voltage it last had,
 and a bit that has never been on sits near zero. By charge sharing alone, an empty 32-unit bit
 that joins the 208 units of code 64 lowers V_A by 13%, which the loop first reads as a fast
-clock; the whole run of finding 20 showed the frequency falling after the change from 64 to 32
+clock; a whole run of the first cut showed the frequency falling after the change from 64 to 32
 before it rose. Every hold bit is now preset with va from the same tap until ready.
 
 **The switched capacitor draws less than f C_R V_A.** With C_H equal to C_R, the charge that
