@@ -54,7 +54,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 267f
 nothing else running. It took 2802 s (46.7 minutes), of which the whole bench, about 46 minutes a
 corner, sets the length, so the 45-minute budget is not met. `namtick` ended SIGNOFF OPEN with
 every failed row on `signoff/pending`, and `namtick_converter` ended SIGNOFF PASS (DRC zero, LVS
-matched). Later commits change only documents.
+matched). Later commits change only documents, comments and the reasons on the pending list.
 
 Every bench that uses the converter simulates its extracted netlist (capacitance only) with the
 other blocks on schematic transistors. The whole and startup benches run at reltol 1e-4 with a
