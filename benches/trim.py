@@ -2,8 +2,6 @@
 
 from __future__ import annotations
 
-import sys
-
 import numpy as np
 
 from namtick.spice import Corner, SimulationError, measured, run
@@ -55,12 +53,12 @@ def null_deck(vdd: float) -> str:
     return "\n".join(lines)
 
 
-def best_tap(corner: Corner, quiet: bool = False) -> int:
+def best_tap(corner: Corner) -> int:
     """The tap whose k = x/(1-x) lies nearest the corner's first-order null."""
-    return trim_point(corner, quiet)[0]
+    return trim_point(corner)[0]
 
 
-def trim_point(corner: Corner, quiet: bool = False) -> tuple[int, float]:
+def trim_point(corner: Corner) -> tuple[int, float]:
     """Best tap and R_eq = k R1 - R2 there at 25 C, from the null deck."""
     log = run(corner.deck("Namtick resistor null and taps", null_deck(TRIM_VDD),
                           vdd=TRIM_VDD, core=False), "null", corner.folder / "null")
@@ -73,11 +71,8 @@ def trim_point(corner: Corner, quiet: bool = False) -> tuple[int, float]:
         raise SimulationError(f"tap ratios do not rise with trim: {k_taps}")
     tap = int(np.argmin(np.abs(k_taps - k_null)))
     r_eq = float(k_taps[tap] * r1[1] - r2[1])
-    if not quiet:
-        print(f"k_null = {k_null:.5f}")
-        print(f"best_tap = {tap}")
-    else:
-        print(f"best tap {tap} at k_null {k_null:.5f}", file=sys.stderr)
+    print(f"k_null = {k_null:.5f}")
+    print(f"best_tap = {tap}")
     return tap, r_eq
 
 

@@ -1,9 +1,8 @@
 """Zero of a measured drift against frequency, refined to a narrow bracket.
 
-Each round measures a few probe frequencies for every code at once, because a simulation run
-can hold several copies of the circuit. A root counts as found once two probes on either side
-of zero lie at most BRACKET apart and a probe at the interpolated root drifts by less than the
-slope gives for CHECK of frequency.
+Each round measures a few probe frequencies for every code that is still open. A root counts as
+found once two probes on either side of zero lie at most BRACKET apart and a probe inside that
+bracket drifts by less than the bracket's slope gives for CHECK of frequency.
 """
 
 from __future__ import annotations
