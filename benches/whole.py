@@ -12,7 +12,8 @@ import whole_post
 
 DECK = ROOT / "benches" / "whole.sp"
 
-# tighter than the deck's own set, to show that the search ends on the same code
+# tighter than the deck's own set, to show that the search ends on the same code; the tight run
+# also keeps ngspice's trtol of 1 for decks with XSPICE devices
 TIGHT_OPTIONS = ".options reltol=3e-5 method=trap"
 TIGHT_STEP = "0.25n"
 
@@ -25,8 +26,9 @@ def main() -> int:
         text, options = re.subn(r"^\.options .*$", TIGHT_OPTIONS, text, flags=re.MULTILINE)
         text, steps = re.subn(r"^(tran \S+ \S+ \S+) \S+$", rf"\1 {TIGHT_STEP}", text,
                               flags=re.MULTILINE)
-        if options != 1 or steps != 1:
-            raise SystemExit("whole.sp: expected one .options line and one tran line")
+        text, overrides = re.subn(r"^set xtrtol=\S+\n", "", text, flags=re.MULTILINE)
+        if options != 1 or steps != 1 or overrides != 1:
+            raise SystemExit("whole.sp: expected one .options line, one tran line and one xtrtol")
     lines = text.splitlines()
     # the title, the core include and the end line come from the corner's deck
     body = [line for line in lines[1:] if not line.startswith(".include") and line != ".end"]

@@ -52,11 +52,14 @@ clock lock_pin 0 5f
 * The clock generator's latch nodes hold less charge than the step control watches, so a step
 * across a clock edge can flip a latch. The step limit keeps every edge resolved; the tolerance
 * study (make tolerance-study) chose this set against reltol 1e-5 and a 0.1 ns step.
+* ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which costs 45% more time
+* points here. The study ran without one, so xtrtol keeps its trtol of 7.
 .options reltol=1e-4 method=trap
 .save v(clk_out) v(lock_pin) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(ready_iso) v(xcore.vc) v(xcore.vf) v(xcore.vref) v(xcore.phi1) i(vdda) v(vdda)
 .control
 set num_threads=1
+set xtrtol=7
 set filetype=binary
 tran 1n 146u 0 0.5n
 write whole.raw
