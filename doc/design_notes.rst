@@ -153,13 +153,18 @@ schedule (phi1 in states 1 to 7, samp in 8, phi2 in 9 to 15) through 300 Ohm wit
 A run takes a few seconds, and the clock generator and VCO are proven in the closed-loop
 ``startup`` and ``whole`` benches.
 
-**The whole bench is the longest run.** At the studied set (reltol 1e-4, 0.5 ns, trap) the whole
-circuit at tt took 48 minutes of wall time on one thread for its 146 us, with other runs sharing
-the machine, against a budget of 25 CPU minutes. The first 20 us of the same deck took 268 s and 84.6k time points with the search logic in
-d_cosim, and 181 s and 58.6k points with the code lines held by sources instead. Every clk_out
-edge becomes an event of the adc_bridge, and each event puts a breakpoint into the analog time
-axis, after which ngspice restarts with short steps. The CPU budget of the whole bench is not
-met.
+**The whole bench took twice its CPU budget.** At the studied set (reltol 1e-4, 0.5 ns, trap) the
+whole circuit at tt took 48 minutes of wall time on one thread for its 146 us, against a budget of
+25 CPU minutes. The first 8 us of the same deck took 110 s and 33.9k time points with the search
+logic in d_cosim, 76 s and 23.3k points with the code lines held by sources, and 108 s again with
+a single d_pullup and no bridge on any signal. So the cost came from the mere presence of an
+XSPICE device, not from the clock edges as we first thought. The log says why: ngspice lowers
+trtol from 7 to 1 in any deck with an XSPICE device ("Reducing trtol to 1 for xspice 'A'
+devices"), and an explicit trtol in .options does not override it. The tolerance study ran
+without XSPICE devices, so at trtol 7. The whole deck now sets xtrtol to 7, which is the studied
+set. At tt it gave code 52 at 16.0944 MHz as before, with 427k rather than 613k points, and
+finished in 29 minutes of wall time with other runs sharing the machine (``make whole-tight``).
+The tight run of that target keeps ngspice's trtol of 1 as well as its smaller reltol and step.
 
 **The span at ss_cold read 29.6% because the integrator started at the top of its swing.** The
 driven bench first started vc at the VCO preset of 0.8 vdda, which is 1.2 V at 1.5 V and leaves
@@ -211,6 +216,15 @@ At code 64 the locked vc is 0.37 vdda at ss_cold and 0.71 vdda at ff_hot, so no 
 preset both approaches from below at ff_hot and keeps the sampling fast at ss_cold. What remains
 is a VCO whose frequency does not follow vdda and its process corner so widely, or a preset that
 tracks the VCO; both change the loop and are left for the corner work, with the row on the pending list.
+
+**A code change takes about 10 us to settle.** In the whole bench at tt (CI run of 0b3c52f) the
+search's change from code 64 to 32 first lowers the frequency by about 1%, and it is still 4.4% below its
+final value 4 us later, when the transistor run's window opens, and 0.7% below 8 us later. A
+held-code probe of the same change (the whole deck with the code lines on sources, 42 us) showed two
+slow parts besides the loop. V_REF dips by 30 mV for about 3 us, although nothing but the OTA's
+input gate loads it, so the step of V_F is kicked through the input pair into the 140 kOhm string.
+And V_A is still moving 10 us after the change. The product's 16 us settling is not checked
+against this either. The item stays open as ``code-settle`` on the pending list.
 
 **The clk_out period ripple is 2.29% at ff_hot.** A probe of the VCO and clock generator at
 ff_hot with vc held at its 16 MHz value through 5 kOhm showed no droop of the hold node between

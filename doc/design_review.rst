@@ -165,7 +165,8 @@ design does about it now.
    * - The transistor search decided on a loop that had not settled after a code change.
      - high
      - Partly addressed: every hold bit is preset with va, so a bit that joins for the first
-       time no longer pulls V_A down. The settling of the loop itself is unchanged.
+       time no longer pulls V_A down. The settling of the loop itself is unchanged, and a code
+       change still takes about 10 us to settle (``code-settle`` on the pending list).
      - Whole bench at two tolerance sets (``make whole-tight``)
    * - R1 could not be drawn at w = 1 um.
      - medium
