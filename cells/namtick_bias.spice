@@ -21,10 +21,10 @@ xrs5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=30 $ segment
 xrs6 r5 vss vss sky130_fd_pr__res_high_po w=1 l=30 $ segment
 
 * OTA bias sink
-* The OTA is biased as soon as the core runs, so its first stage has settled by the time ready
-* rises. The OTA holds its own output stage off until then, so it cannot wind up against the vc
-* preset.
-xmn5 ib_ota nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy of xmn1, 1 uA into the OTA diode
+xmn5 ibsw nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy of xmn1, 1 uA into the OTA diode
+* The OTA stays unbiased until ready. Otherwise it winds up against the vc preset and its output
+* jumps when the preset lets go.
+xmen ib_ota ready ibsw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
 xms1a st vss sm vdda sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, two in series as l stops at 20
