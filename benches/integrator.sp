@@ -9,9 +9,9 @@ xota vdda 0 vref vf out ib ready readyb namtick_ota
 cready ready 0 20f
 creadyb readyb 0 20f
 
-* reference, 100 k source resistance of the tap string
+* reference through the tap string's source resistance, 215 k at tap 3
 vref vset 0 dc {vdd/3}
-rref vset vref 100k
+xrref vset vref vss sky130_fd_pr__res_high_po w=1 l=578
 
 * Tian probe, voltage run then current run
 vprobe vc out dc 0 ac 0

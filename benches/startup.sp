@@ -27,7 +27,7 @@ cin ready_iso 0 5f
 
 * the tolerance set of the whole bench, which keeps the clock generator's edges resolved
 .options reltol=1e-4 method=trap
-.save v(clk_out) v(xcore.vc) v(xcore.vf) v(xcore.vref) v(xcore.ready) v(vdda)
+.save v(clk_out) v(xcore.vc) v(xcore.vf) v(xcore.vref) v(xcore.ready) v(xcore.release) v(xcore.vpre_c) v(vdda)
 .control
 set num_threads=1
 set filetype=binary

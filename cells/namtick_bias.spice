@@ -22,8 +22,8 @@ xrs6 r5 vss vss sky130_fd_pr__res_high_po w=1 l=30 $ segment
 
 * OTA bias sink
 xmn5 ibsw nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy of xmn1, 1 uA into the OTA diode
-* The OTA stays unbiased until ready. Otherwise it winds up against the vc preset and its output
-* jumps when the preset lets go.
+* The OTA stays unbiased until ready, and the core's release lets go of its clamps and the presets
+* only once a copy of this current has run long enough for the first stage to settle.
 xmen ib_ota ready ibsw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up

@@ -113,21 +113,45 @@ xp20 m03 trim2  vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xn21 m47 trim2  vref vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp21 m47 trim2b vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* vc preset, 0.8 vdda, on only until ready
-* The VCO gives 16 MHz anywhere from 0.28 vdda (ss, -40 C) to 0.75 vdda (ff, 85 C), so the preset
-* sits above them all and the loop pulls in from below. The OTA output sinks tens of uA before
-* ready, so this divider is 10 kOhm (1.6 kOhm seen from vc) and draws 180 uA while ready is low.
-xps vdda ready pt vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrp0 pt    ptm    vss sky130_fd_pr__res_high_po w=3 l=8.06
-xrp1 ptm   vpre_c vss sky130_fd_pr__res_high_po w=3 l=8.06
-xrp2 vpre_c pb1   vss sky130_fd_pr__res_high_po w=3 l=8.06
-xrp3 pb1   pb2    vss sky130_fd_pr__res_high_po w=3 l=8.06
-xrp4 pb2   pb3    vss sky130_fd_pr__res_high_po w=3 l=8.06
-xrp5 pb3   pb4    vss sky130_fd_pr__res_high_po w=3 l=8.06
-xrp6 pb4   pb5    vss sky130_fd_pr__res_high_po w=3 l=8.06
-xrp7 pb5   pb6    vss sky130_fd_pr__res_high_po w=3 l=8.06
-xrp8 pb6   pb7    vss sky130_fd_pr__res_high_po w=3 l=8.06
-xrp9 pb7   pn     vss sky130_fd_pr__res_high_po w=3 l=8.06
-xns pn readyb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vc preset, a replica of the VCO's V-to-I, on while ready is low
+* Eight copies of the VCO's pfet and resistor carry the current that rpx draws from vpre_c, so
+* vpre_c follows the VCO's threshold, resistor and supply. It puts the VCO about 15 to 25% slow at
+* tt and ff_hot and about 45% slow at ss_cold, where the ring needs more current for the same
+* frequency. The copies keep the source resistance near 12 kOhm against the OTA output.
+xrpd vdda ps vss sky130_fd_pr__res_high_po w=0.35 l=12.5 $ an eighth of the VCO's 93 kOhm
+xrv0  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 units of the VCO's V-to-I pfet
+xrv1  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv2  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv3  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv4  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv5  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv6  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv7  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv8  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv9  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv10 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv11 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv12 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv13 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv14 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv15 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv16 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv17 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv18 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv19 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv20 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv21 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv22 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv23 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv24 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv25 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv26 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv27 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv28 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv29 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv30 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv31 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpx vpre_c pcn vss sky130_fd_pr__res_high_po w=0.35 l=118 $ 110 kOhm, sets how far below lock the preset lies
+xpcs pcn readyb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1% of rpx
 
 .ends namtick_vref

@@ -283,6 +283,28 @@ dragged V_REF through its 140 kOhm and the margin fell to 57 deg at tt. But the 
 1.63 %/V at tt with it, against about 0.5 %/V with today's OTA, and the cause was not found, so
 the locked supply row would have been lost. The start-up bench was not run on it.
 
+The cause of that 1.63 %/V was found later. Each input gate couples its input to vdda (bulk on
+vdda) or to the tail (bulk on the tail), and V_REF recovers from a supply step only through the tap
+string's 215 kOhm. The supply bench ramps vdda in 1 us and measures 9 us later. With the 5000 um2
+pair and 17 pF on V_REF, V_REF was still 5.6 mV low at 1.95 V and 0.67 mV low at 1.5 V at 10 us,
+which reads as a supply sensitivity. With 900 um2 or more a side the ss_cold supply bench either
+read 3.2 %/V or drove vc out of the integrator's range (lock-point decks of scratch copies, tt and
+ss_cold). Tying the bulk to the tail coupled V_F into V_REF and cost some 30 deg of margin.
+
+**The OTA's offset spread is now 0.67 mV, held back by V_REF's source resistance.** The kit gives
+pfet_01v8_lvt a threshold spread of 10.9 mV um, so the budget of about 0.35 mV needs some 2000 um2
+a side, which the 215 kOhm string cannot settle. The second attempt, now in the design, has
+600 um2 a side of pfet_01v8_lvt (two w = 20, l = 15) with the bulk on vdda, a strong-inversion lvt
+mirror of two w = 6, l = 20 in series a side, a w = 4, l = 4 second-stage sink for zero systematic
+offset, a 6 uA load, a 1.8 pF and 150 kOhm Miller network, and clamps that short d2 to d1 and cut
+the second stage while ready is low. Twenty fixed-seed samples of ``ota_offset`` gave sigma(Vos) of
+0.67 mV at tt and 0.70 mV at ss_cold, and systematic offsets of +0.015, +0.049 and -0.009 mV at tt,
+ss_cold and ff_hot (``ota_ac``). Gain is 89 to 90 dB and the integrator's margin 77, 85 and 68 deg
+at tt, ss_cold and ff_hot, now with V_REF fed through 215 kOhm of res_high_po as in the core. Ten
+samples of the supply bench at tt read 0.10 to 1.17 %/V, so one sample still misses the row. A
+lower V_REF source resistance, or a pair isolated from V_REF until ready, would allow a larger
+pair. Both change the V_REF string, and neither was tried.
+
 **The OTA lost gain at 0.42 V common mode at ff_hot.** With regular NMOS in the mirror the input
 pair neared triode and the gain fell to 64 dB. An nfet_01v8_lvt mirror of w = 4, l = 8 raised it
 to 74 dB and cut the offset spread from 2.3 mV to 1.5 mV.

@@ -173,3 +173,68 @@ design does about it now.
      - R1 is res_high_po_1p41, and the null, taps and range were re-centred on it.
      - ``resistor_null``, ``temperature_coefficient``, ``range_margin``; LVS of the drawn
        converter
+
+Review of the start-up sequence
+-------------------------------
+
+The start-up sequence with its own presets and a delayed release was read by a reviewer who saw
+only the specification and a one-page description of the sequence, and ran nothing. Each case below
+names what covers it now, or says that it was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Response
+     - Covered by
+   * - The first trial is timed from ready, not from release, so a window may count the preset
+       VCO.
+     - high
+     - The transistor run waits 32 us after ready and the product 1024 us. At ss_cold release
+       comes 5.5 us after ready and the loop settles about 19 us after ready, inside the wait.
+       No check asserts that a window opens only after release.
+     - ``startup`` at every corner; ``whole`` at every corner
+   * - A slow or stalling supply ramp releases the loop below 1.5 V and the search freezes a
+       wrong code.
+     - high
+     - The product's search waits 1024 reference cycles, which outlasts a 1 ms ramp. Start-up
+       overshoot on ramps slower than 10 us, or with a plateau, was not run.
+     - ``bias`` (1 ms ramp, ready only); testbench case "drifting count"
+   * - At ss, -40 C and 1.5 V start-up settles too late, or ready never rises.
+     - high
+     - That is the ss_cold corner. Settling is met with little margin there, and ready rises.
+     - ``startup_settle`` and ``bias_startup`` at ss_cold
+   * - The ramp-rate hold of the release timer sits near the specified ramp rate, so whether it
+       acts depends on process.
+     - high
+     - Run at 10 us ramps to the corner supplies only. Ramps of 8 and 12 us and the crossings
+       were not run on the start-up bench.
+     - ``startup`` at every corner
+   * - release is not latched, so a fast supply step after lock can drop it and re-engage the
+       presets.
+     - high
+     - Not run. A supply step after lock is not simulated by any bench.
+     - none
+   * - The timer capacitor keeps its charge when ready falls, so the next ready releases at once.
+     - medium
+     - The capacitor is emptied by a switch on readyb whenever ready is low.
+     - Netlist (namtick_core); no brown-out bench
+   * - At wake the reference is absent, and a trial could overwrite the kept code.
+     - medium
+     - Only reset starts a search; at wake lock waits for a count of clk_out cycles and the code
+       is kept. The ready keeper holds the crossing low while vdda is off.
+     - Row ``lock_waits_for_wake`` (testbench case "sleep and wake")
+   * - Every wake starts from the kept code, whose preset offset differs from that of code 64.
+     - medium
+     - Not run. The start-up bench runs at code 64 only.
+     - none
+   * - The C_H preset is fixed at 0.16 vdda while the locked V_A moves with the tap.
+     - low
+     - Not run at taps 0 and 7.
+     - none
+   * - Preset branches could stay powered after release.
+     - low
+     - Both presets are switched off at release, and the timer then rests on a full capacitor.
+     - ``power`` at tt
