@@ -18,8 +18,10 @@ from namtick.roots import RootError, find_roots
 from namtick.spice import Corner, SimulationError, run
 
 RAMP = 1e-6
-# The OTA is biased only once the bias raises ready, 0.5 us after the ramp at ss_cold.
-SETTLE = 9e-6
+# The OTA is biased only once the bias raises ready, 0.5 us after the ramp at ss_cold. The ramp
+# also lifts V_REF, which then recovers through its string alone, and the error it leaves on V_A
+# decays with about 1 us. A window opening at 10 us read the 1.5 V point 0.23% low at ss_cold.
+SETTLE = 13e-6
 CYCLES = 3
 
 # integrator start, as a share of vdda

@@ -8,15 +8,15 @@
 * 295 units from vss to vdda: 98 below tap 0, one unit per tap step, 190 above tap 7 (2 uA at 1.8 V).
 * The taps span k = 0.4975 to 0.5526, around the null of the slow, typical and fast resistors.
 
-* bottom 98 units (xrb17 is two), vpre_a tap at 42 units (0.142 vdda, the hold node near its lock value)
+* bottom 98 units (xrb17 is two)
 xrb1  vss    nb1    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb2  nb1    nb2    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb3  nb2    nb3    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb4  nb3    nb4    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb5  nb4    nb5    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb6  nb5    nb6    vss sky130_fd_pr__res_high_po w=1 l=54.2
-xrb7  nb6    vpre_a vss sky130_fd_pr__res_high_po w=1 l=54.2
-xrb8  vpre_a nb8    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb7  nb6    nb7    vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrb8  nb7    nb8    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb9  nb8    nb9    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb10 nb9    nb10   vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb11 nb10   nb11   vss sky130_fd_pr__res_high_po w=1 l=54.2
@@ -153,5 +153,17 @@ xrv30 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xrv31 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrpx vpre_c pcn vss sky130_fd_pr__res_high_po w=0.35 l=118 $ 110 kOhm, sets how far below lock the preset lies
 xpcs pcn readyb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1% of rpx
+
+* C_H preset, its own divider, on while ready is low
+* A tap of the string would carry the preset's charging current through the string and lift V_REF
+* before ready. 3 of 21 units give 0.143 vdda, the hold node near its lock value, through 7.7 kOhm.
+* Both ends are switched, so vpre_a keeps its level through the release edge and then floats
+* between the off preset switches rather than being pulled to a rail while they open.
+xpat pat ready vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 1% of the top at 1.5 V and ss_cold
+xrat1 pat na1 vss sky130_fd_pr__res_high_po w=1 l=54.2 $ six units
+xrat2 na1 na2 vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrat3 na2 vpre_a vss sky130_fd_pr__res_high_po w=1 l=54.2
+xrab vpre_a nab vss sky130_fd_pr__res_high_po w=1 l=26.52 $ three units
+xnab nab readyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends namtick_vref

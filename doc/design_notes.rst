@@ -187,35 +187,85 @@ with its copies. A run of one probe takes 4 to 6 s at tt, against about 30 s for
 
 **The driven benches read a transient once the OTA waited for ready.** With the OTA biased only
 after ready, 6 us of settling left part of its wake-up in the drift, which put the 1.5 V point of
-the supply sweep 0.15% low at ss_cold and once sent the tuning secant to 1.5 MHz. The benches now
-settle for 9 us, and each new secant point stays within 20% of the nearest frequency tried.
+the supply sweep 0.15% low at ss_cold and once sent the tuning secant to 1.5 MHz. Each new secant
+point now stays within 20% of the nearest frequency tried, and the benches settled for 9 us.
 
-**Start-up overshoot is not met.** ready rises near 1.4 V, part way up the 10 us ramp, and lets go
-of the vc preset while vdda is still rising. The V-to-I of the VCO is referred to vdda, so its
-frequency keeps rising with the supply, about 40 mV/us times 39 MHz/V, which a loop of about
-50 kHz cannot follow. The first cycles after the ramp run up to 86% above the final frequency at
-tt and 3.9% at ss_cold (``startup`` bench, schematic). Two attempts are recorded; neither went in.
+That was still too short once the C_H preset had its own divider. The supply bench then read
+1.38 %/V at ss_cold (11.253 MHz at 1.5 V against 11.272 MHz at 1.8 V), against 0.61 %/V in the
+CI run of 267f8bc with the preset on a tap of the V_REF string. The same bench with an 18 us
+settle read 0.279 %/V, with the 1.5 V point at 11.279 MHz, so the locked frequency had not moved
+and the window was early. A 40 us probe of the 1.5 V deck at ss_cold, saving V_REF and V_A,
+showed why. The 1 us ramp lifts V_REF to 1.13 V, and it recovers through the string alone. At
+4.4 us it was still 62 mV high with the own divider and 6.5 mV high with the tap, whose preset
+load pulled the string down. The OTA integrates that error, and the V_A error it leaves decays
+with about 1 us, 0.35 mV (0.14%) at the 10 us window against 0.05 mV with the tap. The
+lock-point decks now settle for 13 us (window from 14 us), which makes each probe run about a
+quarter longer. They still let go of the presets and the OTA at ready rather than at the core's
+release. That only moves the start-up transient, which has died away by the window, so the
+release generator stays in ``namtick_core``.
+
+With the 13 us settle the supply bench read 0.278 %/V at ss_cold, 0.611 %/V at tt and 0.610 %/V
+at ff_hot, and tuning at tt gave a span of 30.35%, a largest step of 0.671% and a range margin
+of 27.3%. All figures in this note are scratch runs of this change (schematic with the extracted
+converter). The supply runs had the C_H divider at 3 in 21 units and the tuning run at 3 in 19
+(see below). The lock-point decks let go of that preset at ready, long before their window.
+
+**Start-up overshot while the presets let go during the ramp.** ready rises near 1.4 V, part way
+up the 10 us ramp. The V-to-I of the VCO is referred to vdda, so its frequency keeps rising with
+the supply, about 40 mV/us times 39 MHz/V, which a loop of about 50 kHz cannot follow. With the
+presets let go at ready the first cycles after the ramp ran up to 86% above the final frequency
+at tt and 3.9% at ss_cold (``startup`` bench, schematic). Four attempts are recorded, and the
+fourth is in the design.
 
 - Attempt 1: a 1.8 pF ready-detect capacitor in the bias, which delays ready by several
   microseconds. ``signoff sim startup`` gave 76.6% at tt, 120.8% at ff_hot and 4.0% at ss_cold,
   with settling at 29.1 us at ss_cold, because ready then rose at 18.5 us there and at 9.4 us at
   ff_hot, still inside the ramp. An 11 us probe run of the same circuit at tt, saving the OTA
-  and preset nodes, found two faults that the delay cannot cure. The unbiased OTA leaves its second-stage gate d2 near 0.8 V, so its output
-  sinks about 100 uA and drags the 0.8 vdda preset of vc down to about 0.65 vdda. And the C_H
-  preset takes its level from the V_REF string, so the current of R1 and R2 into that tap lifts
-  V_REF from 0.343 to 0.41 vdda before ready; V_REF then falls by about 120 mV when ready rises,
-  and the integrator drives vc down hard.
+  and preset nodes, found two faults that the delay cannot cure. The unbiased OTA leaves its
+  second-stage gate d2 near 0.8 V, so its output sinks about 100 uA and drags the 0.8 vdda preset
+  of vc down to about 0.65 vdda. And the C_H preset takes its level from the V_REF string, so the
+  current of R1 and R2 into that tap lifts V_REF from 0.343 to 0.41 vdda before ready. V_REF then
+  falls by about 120 mV when ready rises, and the integrator drives vc down hard.
 - Attempt 2: the OTA's second stage held off by readyb, the C_H preset moved to a 0.15 vdda tap
   of the switched preset divider, and a separate release delay (a quarter bias copy charging
   1.5 pF to an inverter). The same bench gave 6.8% at tt and 33.1% at ff_hot, but at ss_cold the
-  loop never settled inside 40 us: the preset, now held at 0.75 vdda, puts the VCO at its floor
+  loop never settled inside 40 us. The preset, then held at 0.75 vdda, puts the VCO at its floor
   of about 2 MHz, where vc is sampled once every 7 us, and the integrator ran vc to the rail
   before the first samples caught up.
+- Attempt 3: a replica of the VCO's V-to-I for the vc preset (``namtick_vref``), the OTA biased
+  at ready but clamped at its balance point until release, and a release generator in
+  ``namtick_core`` (a copy of the OTA bias charging 0.35 pF after ready, held empty while the
+  supply still rises). Both presets let go at release. The C_H preset was still a tap of the
+  V_REF string. Scratch runs of this attempt gave 5.76% at tt, 1.32% at ss_cold and 15.4% at
+  ff_hot, with settling at 22.3, 25.5 and 21.4 us (``startup``, schematic with the extracted
+  converter). The tap's 108 kOhm cannot hold V_A against the current that R2 brings from V_F
+  while the slow preset VCO draws little through C_R. A hand estimate puts V_A about a quarter
+  above its lock value at release, where the 7.7 kOhm divider of attempt 4 holds it within a
+  few percent, and the integrator overshot while V_A came down. In earlier scratch runs a
+  switched divider of its own for the C_H preset met 2% at every corner, but it was not kept,
+  because the supply bench read 1.55 %/V at ss_cold with it (see the note on the driven
+  benches above).
+- Attempt 4, in the design: attempt 3 with the C_H preset on its own divider of 3 in 21 string
+  units (0.143 vdda, 7.7 kOhm), switched at both ends by release, so it draws nothing after
+  release and vpre_a floats between the open preset switches instead of being pulled to a rail
+  while they open. The V_REF string no longer feeds any preset. ``signoff sim startup`` gave
+  0.0005% at tt, 0.0963% at ss_cold and 0.0001% at ff_hot, with settling at 21.5, 31.3 and
+  19.5 us (scratch runs of this change, schematic with the extracted converter), so settling
+  misses its 30 us at ss_cold. There ready rises at 10.5 us and release at 16.1 us, the replica
+  preset puts the VCO 43% slow, and the loop pulls in to 6.9% below its final frequency by
+  20.7 us. From there its own tail, which shrinks by a factor of about 0.7 every 1.3 us, needs
+  another 10 us to come within 0.5%. In the run with the 0.2 pF timer below, V_REF moved by only
+  0.4 mV after 17 us while V_F stayed 0.2 to 0.5 mV above it, so the tail is the loop's own
+  settling at ss_cold.
 
-At code 64 the locked vc is 0.37 vdda at ss_cold and 0.71 vdda at ff_hot, so no ratiometric
-preset both approaches from below at ff_hot and keeps the sampling fast at ss_cold. What remains
-is a VCO whose frequency does not follow vdda and its process corner so widely, or a preset that
-tracks the VCO; both change the loop and are left for the corner work, with the row on the pending list.
+Two variants of attempt 4 were run and not kept. A 0.2 pF timer capacitor, which moved release
+at ss_cold from 16.1 to 14.7 us, gave settling at 31.0 us there (0.097%), because the tail is
+unchanged. The same with the C_H divider at 3 in 19 units (0.158 vdda) gave 30.7 us and 0.065% at
+ss_cold, but 9.25% at ff_hot and 8.09% at tt (settling 17.9 and 21.8 us). At ff_hot release then came at
+11.8 us, 1.8 us after the end of the ramp, where the 0.35 pF timer releases at 12.6 us, and the
+frequency peaked two divider cycles later. What remains for ss_cold is a loop that settles
+faster there or a vc preset closer to lock at ss_cold alone, and ``startup_settle`` is on the
+pending list.
 
 **A code change takes about 10 us to settle.** In the whole bench at tt (CI run of 0b3c52f) the
 search's change from code 64 to 32 first lowers the frequency by about 1%, and it is still 4.4% below its

@@ -32,8 +32,9 @@ First review
    * - From vc at a rail the ring stalls, C_H charges far above its lock voltage and the
        integrator winds up.
      - high
-     - vc and the hold node are preset by transistor switches until the bias raises ready.
-       C_H is preset near its lock voltage (0.14 vdda) rather than emptied.
+     - vc and the hold node are preset by transistor switches until release. vc comes from a
+       replica of the VCO's V-to-I, and C_H from its own switched divider near its lock voltage
+       (0.158 vdda) rather than emptied.
      - ``startup`` and ``bias`` benches at every corner
    * - A fixed C_H shares charge differently at each code and cut the span below 30%.
      - high
@@ -123,8 +124,12 @@ design does about it now.
    * - Start-up overshot by 86% at tt and 139% at ff_hot: an unbiased OTA sank about 100 uA,
        the C_H preset hung on the V_REF string, and the presets let go during the ramp.
      - high
-     - Not fixed yet; two attempts are recorded in the design notes.
-     - Rows ``startup_overshoot`` (pending) and ``startup_settle``
+     - The OTA is biased at ready but clamped at its balance point until release, which
+       waits for a timer after ready and for the end of a fast ramp. Both presets come from
+       their own switched branches and let go at release, and V_REF feeds none of them. Four
+       attempts are recorded in the design notes. Overshoot is met at every corner, and
+       settling misses at ss_cold (31.3 us), where the loop's own tail is slow.
+     - Rows ``startup_overshoot`` and ``startup_settle`` at every corner
    * - lock rose before the loop had settled on the frozen code.
      - medium
      - lock rises SETTLE reference cycles after the final code; the whole bench measures from
@@ -193,7 +198,7 @@ names what covers it now, or says that it was not run.
        VCO.
      - high
      - The transistor run waits 32 us after ready and the product 1024 us. At ss_cold release
-       comes 5.5 us after ready and the loop settles about 19 us after ready, inside the wait.
+       comes 5.6 us after ready and the loop settles about 21 us after ready, inside the wait.
        No check asserts that a window opens only after release.
      - ``startup`` at every corner; ``whole`` at every corner
    * - A slow or stalling supply ramp releases the loop below 1.5 V and the search freezes a
@@ -204,7 +209,8 @@ names what covers it now, or says that it was not run.
      - ``bias`` (1 ms ramp, ready only); testbench case "drifting count"
    * - At ss, -40 C and 1.5 V start-up settles too late, or ready never rises.
      - high
-     - That is the ss_cold corner. Settling is met with little margin there, and ready rises.
+     - That is the ss_cold corner. ready rises, but settling misses at 31.3 us, and the row is
+       on the pending list.
      - ``startup_settle`` and ``bias_startup`` at ss_cold
    * - The ramp-rate hold of the release timer sits near the specified ramp rate, so whether it
        acts depends on process.
@@ -230,11 +236,12 @@ names what covers it now, or says that it was not run.
      - medium
      - Not run. The start-up bench runs at code 64 only.
      - none
-   * - The C_H preset is fixed at 0.16 vdda while the locked V_A moves with the tap.
+   * - The C_H preset is fixed at 0.158 vdda while the locked V_A moves with the tap.
      - low
      - Not run at taps 0 and 7.
      - none
    * - Preset branches could stay powered after release.
      - low
-     - Both presets are switched off at release, and the timer then rests on a full capacitor.
-     - ``power`` at tt
+     - Both presets are switched off at release (the replica's foot switch and both ends of the
+       C_H divider), and the timer then rests on a full capacitor.
+     - Netlist; ``power`` at tt was not rerun with the own C_H divider
