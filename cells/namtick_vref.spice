@@ -159,11 +159,11 @@ xpcs pcn readyb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * before ready. 3 of 21 units give 0.143 vdda, the hold node near its lock value, through 7.7 kOhm.
 * Both ends are switched, so vpre_a keeps its level through the release edge and then floats
 * between the off preset switches rather than being pulled to a rail while they open.
-xpat pat ready vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 1% of the top at 1.5 V and ss_cold
+xpat pat ready vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its resistance stays small against the 54 kOhm top
 xrat1 pat na1 vss sky130_fd_pr__res_high_po w=1 l=54.2 $ six units
 xrat2 na1 na2 vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrat3 na2 vpre_a vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrab vpre_a nab vss sky130_fd_pr__res_high_po w=1 l=26.52 $ three units
-xnab nab readyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnab nab readyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries 25 uA at a small fraction of the 9 kOhm bottom
 
 .ends namtick_vref
