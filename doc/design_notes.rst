@@ -219,12 +219,81 @@ tracks the VCO; both change the loop and are left for the corner work, with the 
 
 **A code change takes about 10 us to settle.** In the whole bench at tt (CI run of 0b3c52f) the
 search's change from code 64 to 32 first lowers the frequency by about 1%, and it is still 4.4% below its
-final value 4 us later, when the transistor run's window opens, and 0.7% below 8 us later. A
-held-code probe of the same change (the whole deck with the code lines on sources, 42 us) showed two
-slow parts besides the loop. V_REF dips by 30 mV for about 3 us, although nothing but the OTA's
-input gate loads it, so the step of V_F is kicked through the input pair into the 140 kOhm string.
-And V_A is still moving 10 us after the change. The product's 16 us settling is not checked
-against this either. The item stays open as ``code-settle`` on the pending list.
+final value 4 us later, when the transistor run's window opens, and 0.7% below 8 us later. The
+``code_step`` bench (``make code-step``) repeats the change without the logic, on held code lines
+through 1 kOhm with 2 ns edges, and steps back to 64 16 us later. Its first run (the bench before
+its step times were moved to 24 and 40 us, schematic transistors with the extracted converter)
+gave these errors against the final frequency over the 4 us windows after each step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 0 to 4 us
+     - 4 to 8 us
+     - 8 to 12 us
+   * - 64 to 32 (15.102 to 17.777 MHz)
+     - -12.88%
+     - -2.84%
+     - -0.65%
+   * - 32 to 64
+     - +11.84%
+     - +2.63%
+     - +0.55%
+
+``make code-step`` at commit dc0b72b gave -2.87% and +2.68% in the second window
+(``doc/results/code_step.rst``). The slow part is the loop itself. Split into divider cycles, the error after the step to 32 falls
+from -15.4% to -4.4% at 3.9 us and then by a factor of about 0.53 every 1.84 us, a time constant of
+about 2.9 us, while V_REF averaged over a divider cycle never moves by more than 0.7 mV. V_REF
+also dips by 17 to 19 mV and peaks at 7 to 8 mV at every switching cycle in the settled windows
+before the steps, and the first window after each step reaches -19.9 mV at most, so the code step
+adds little to that kick. V_A
+is the loop's own error node, since the loop holds V_F at V_REF and so holds the mean of V_A at
+V_F minus R2 times the current of R1 (284 mV at tt). It rose by 19 mV after the step to 32,
+where the clock was slow, and fell by 20 mV after the step back, where it was fast, and in either
+case came back with the frequency. An off hold bit does float near the V_A it was switched off at
+(bit 6 at 209 mV, 75 mV under the mean, because the code edge fell inside phi1), and by charge
+sharing alone it would pull V_A down by about 23 mV when it rejoins. A probe that held every off
+bit near the mean of V_A through a resistor of 4 us times its capacitance removed that offset
+(bit 6 at 282 mV before it rejoined), yet V_A still fell to 262 mV, and the steps settled more
+slowly (-3.68% and +3.19% in the second window), because the resistors let the off bits take part
+in the switching and moved the frequency at code 32 by -0.41%. So the hold bits' charge
+sharing is not what keeps the step slow.
+
+The loop's time constant is C_INT over K_VCO times the change of the converter's current with
+frequency, about 3 us at tt with 39 MHz/V. Settling a 15% step to 0.3% within 4 us needs about
+1 us, three times faster, which the sampled loop's 1.25 us of delay does not allow. Three scratch
+runs of the same bench (extracted converter) moved vc by the expected step instead. Seven
+minimum inverters on vdda drive binary cap_mim_m3_1 capacitors (4 um square for bit 0, times
+the square root of two in side for each bit above) from the inverted code lines into one node,
+which empties through a res_high_po resistor into the integrator. A code bit that rises then
+takes its share of charge from the integrator and raises vc, and the 64 to 32 step needs 67 mV of
+vc (1121 to 1054 mV), so about 2.1 mV a unit, with K_VCO near -39 MHz/V.
+
+- Attempt 1: 100 kOhm into V_F, capacitors at the sizes above (about 33 fF for bit 0). The
+  errors over the three windows were -1.41%, -0.76% and -0.15% after the step to 32 and
+  -3.17%, -0.30% and -0.17% after the step back. The charge flowing through R_z into V_F
+  kicks vc by the current times R_z, about 190 mV at its peak, so vc went 24 mV past its final
+  value in the first divider cycle and the loop then took its own time to return.
+- Attempt 2: 50 kOhm into cz, the node between R_z and C_INT, where the OTA holds the R_z drop
+  and the charge goes straight into C_INT, with the capacitors scaled by 0.94 in side. The errors
+  were -5.13%, +0.54% and +0.14% after the step to 32 and +4.22%, -0.32% and -0.13% after the
+  step back. vc now overshoots (+2.96% at 2.6 us and -1.90% at 1.9 us), because the loop keeps
+  integrating the old error until the VCO's next sample, so the step should be somewhat smaller
+  than the full 67 mV.
+- Attempt 3: as attempt 2 with the capacitors scaled by 0.82 in side. The errors were -6.18%,
+  -0.58% and -0.15% after the step to 32 and +2.80%, -0.22% and -0.10% after the step back. The
+  return to 64 now meets 0.3% in the second window, but the step to 32 falls short by 3 mV of
+  vc (1059.5 mV at 4.4 us against 1056.4 mV at 14 us) and the step back still overshoots, so one gain cannot
+  suit both directions at this bandwidth of the injection.
+
+No attempt meets 0.3% in the second window after both steps, and none went in. The injected charge is
+set by vdda and the MIM capacitors, while the step that vc needs follows K_VCO, which doubles
+at low vc and moves with the corner, so a feed-forward of this kind needs the ss_cold and ff_hot
+steps, the ``startup`` bench and the integrator's phase margin with the network on cz before it
+can be adopted. In the three attempts the frequency at code 32 also came out 0.08%, 0.34% and 0.20%
+above the run without the network, which was not explained. The item stays open as ``code-settle`` on
+the pending list.
 
 **The clk_out period ripple is 2.29% at ff_hot.** A probe of the VCO and clock generator at
 ff_hot with vc held at its 16 MHz value through 5 kOhm showed no droop of the hold node between
