@@ -33,7 +33,12 @@ def main() -> int:
     # the title, the core include and the end line come from the corner's deck
     body = [line for line in lines[1:] if not line.startswith(".include") and line != ".end"]
     body.append(trim_params(tap))
-    run(corner.deck(lines[0], "\n".join(body)), "whole", corner.folder)
+    log = run(corner.deck(lines[0], "\n".join(body)), "whole", corner.folder)
+    cpu = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(),
+                     flags=re.MULTILINE)
+    if not cpu:
+        raise SystemExit(f"{log}: no analysis time")
+    print(f"whole: analysis CPU time {float(cpu[-1]) / 60:.1f} minutes", file=sys.stderr)
     os.environ["SIGNOFF_DIR"] = str(corner.folder)
     return whole_post.main()
 

@@ -62,8 +62,8 @@ set num_threads=1
 set xtrtol=7
 set filetype=binary
 tran 1n 146u 0 0.5n
-* analysis CPU seconds into the log, for the bench's CPU budget
-rusage totaltime
+* analysis CPU seconds into the log, for the bench's CPU budget (totaltime prints nothing in batch)
+rusage time
 write whole.raw
 .endc
 .end
