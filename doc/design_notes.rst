@@ -166,6 +166,17 @@ set. At tt it gave code 52 at 16.0944 MHz as before, with 427k rather than 613k 
 finished in 29 minutes of wall time with other runs sharing the machine (``make whole-tight``).
 The tight run of that target keeps ngspice's trtol of 1 as well as its smaller reltol and step.
 
+**The whole bench still takes 34 CPU minutes at tt.** ``rusage totaltime`` prints nothing in a
+batch run whose output goes to a file, so the first CPU figure was lost. The deck now asks for
+``rusage time``, whose total analysis time is the process's CPU time, and the bench prints it. A
+run of the whole bench at tt at commit 918d412 (schematic transistors, extracted converter, with
+three to six other runs on the 8-core machine) took 2062 CPU seconds (34.4 minutes) for its
+427k time points, against a budget of 25. The points follow the 0.5 ns step limit (292k would be
+the floor for 146 us), so the cost is set by the step that the clock generator's edges need and
+by the length of the run. The first 24 us of the same deck took 296 s with ngspice's Sparse
+solver and 271 s with KLU (8% less), which alone does not reach the budget and was not put
+through the tolerance study. The item stays open as ``whole-cpu``.
+
 **The span at ss_cold read 29.6% because the integrator started at the top of its swing.** The
 driven bench first started vc at the VCO preset of 0.8 vdda, which is 1.2 V at 1.5 V and leaves
 the OTA without gain, so high codes read low. vc now starts mid-swing in those benches.
