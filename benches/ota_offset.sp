@@ -42,7 +42,7 @@ creadybslew readybslew 0 20f
 xslew vdda 0 inslew cm outslew ibslew readyslew readybslew namtick_ota
 vstep step 0 pulse({vcm-100m} {vcm+100m} 10u 20n 20n 15u 30u)
 xrstep step inslew 0 sky130_fd_pr__res_high_po w=1 l=578
-xcslew outslew 0 sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8 $ 25 pF, as C_INT
+xcslew outslew 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, as C_INT
 
 * vc preset: 0.8 vdda through 1.6 kOhm and its switch, off once ready is high
 vpre pre 0 dc {0.8*vdd}

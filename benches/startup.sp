@@ -32,6 +32,8 @@ cin ready_iso 0 5f
 set num_threads=1
 set filetype=binary
 tran 1n 40u 0 0.5n
+* analysis CPU seconds into the log, for the bench's CPU budget
+rusage time
 write startup.raw
 .endc
 .end

@@ -77,7 +77,8 @@ Loop
 and twice that at low vc, and the sampled VCO input adds about 0.75 us of delay to the 0.5 us of
 the switched capacitor. A time-domain model of the sampled loop (charge sharing at each phi1,
 V_A recovering through R2, the hold at state 8) reproduced the ringing and settled best with
-C_INT = 25 pF and R_z = 45 kOhm.
+C_INT = 25 pF and R_z = 45 kOhm. C_INT is now 20 pF, which the start-up at ss_cold needs (see
+the start-up note).
 
 **The vc preset was too weak.** A tap of the V_REF string has about 140 kOhm of source
 resistance and the OTA output pulled vc far from it before ready. The preset now comes from its
@@ -226,7 +227,7 @@ up the 10 us ramp. The V-to-I of the VCO is referred to vdda, so its frequency k
 the supply, about 40 mV/us times 39 MHz/V, which a loop of about 50 kHz cannot follow. With the
 presets let go at ready the first cycles after the ramp ran up to 86% above the final frequency
 at tt and 3.9% at ss_cold (``startup`` bench, schematic). Four attempts are recorded, and the
-fourth is in the design.
+fourth, with C_INT at 20 pF, is in the design.
 
 - Attempt 1: a 1.8 pF ready-detect capacitor in the bias, which delays ready by several
   microseconds. ``signoff sim startup`` gave 76.6% at tt, 120.8% at ff_hot and 4.0% at ss_cold,
@@ -259,24 +260,28 @@ fourth is in the design.
 - Attempt 4, in the design: attempt 3 with the C_H preset on its own divider of 3 in 21 string
   units (0.143 vdda, 7.7 kOhm), switched at both ends by release, so it draws nothing after
   release and vpre_a floats between the open preset switches instead of being pulled to a rail
-  while they open. The V_REF string no longer feeds any preset. ``signoff sim startup`` gave
-  0.0005% at tt, 0.0963% at ss_cold and 0.0001% at ff_hot, with settling at 21.5, 31.3 and
-  19.5 us (scratch runs of this change, schematic with the extracted converter), so settling
-  misses its 30 us at ss_cold. There ready rises at 10.5 us and release at 16.1 us, the replica
-  preset puts the VCO 43% slow, and the loop pulls in to 6.9% below its final frequency by
-  20.7 us. From there its own tail, which shrinks by a factor of about 0.7 every 1.3 us, needs
-  another 10 us to come within 0.5%. In the run with the 0.2 pF timer below, V_REF moved by only
-  0.4 mV after 17 us while V_F stayed 0.2 to 0.5 mV above it, so the tail is the loop's own
-  settling at ss_cold.
+  while they open. The V_REF string no longer feeds any preset. With C_INT at 25 pF
+  ``signoff sim startup`` gave 0.0005% at tt, 0.0963% at ss_cold and 0.0001% at ff_hot, with
+  settling at 21.5, 31.3 and 19.5 us (scratch runs of this change, schematic with the extracted
+  converter), so settling missed its 30 us at ss_cold. There ready rises at 10.5 us and release
+  at 16.1 us, the replica preset puts the VCO 43% slow, and the loop pulls in to 6.9% below its
+  final frequency by 20.7 us. From there its own tail, which shrinks by a factor of about 0.7
+  every 1.3 us, needed another 10 us to come within 0.5%. In the run with the 0.2 pF timer below,
+  V_REF moved by only 0.4 mV after 17 us while V_F stayed 0.2 to 0.5 mV above it, so the tail
+  was the loop's own settling at ss_cold. C_INT is now 20 pF, which speeds the loop by a quarter.
+  The same bench then gave 0.0953% and 18.7 us at tt, 0.0031% and 22.2 us at ss_cold and 0.470%
+  and 16.5 us at ff_hot (scratch runs of this change, schematic with the extracted converter),
+  which meets both rows at every corner. At 17 pF ss_cold settled at 28.5 us but overshot by
+  3.84%. The integrator's phase margin with 20 pF is 79, 87 and 71 deg at tt, ss_cold and ff_hot.
 
-Two variants of attempt 4 were run and not kept. A 0.2 pF timer capacitor, which moved release
-at ss_cold from 16.1 to 14.7 us, gave settling at 31.0 us there (0.097%), because the tail is
-unchanged. The same with the C_H divider at 3 in 19 units (0.158 vdda) gave 30.7 us and 0.065% at
-ss_cold, but 9.25% at ff_hot and 8.09% at tt (settling 17.9 and 21.8 us). At ff_hot release then came at
-11.8 us, 1.8 us after the end of the ramp, where the 0.35 pF timer releases at 12.6 us, and the
-frequency peaked two divider cycles later. What remains for ss_cold is a loop that settles
-faster there or a vc preset closer to lock at ss_cold alone, and ``startup_settle`` is on the
-pending list.
+Three variants of attempt 4 with 25 pF were run and not kept. A 0.2 pF timer capacitor, which
+moved release at ss_cold from 16.1 to 14.7 us, gave settling at 31.0 us there (0.097%), because
+the tail is unchanged. The same with the C_H divider at 3 in 19 units (0.158 vdda) gave 30.7 us
+and 0.065% at ss_cold, but 9.25% at ff_hot and 8.09% at tt (settling 17.9 and 21.8 us). At ff_hot
+release then came at 11.8 us, 1.8 us after the end of the ramp, where the 0.35 pF timer releases
+at 12.6 us, and the frequency peaked two divider cycles later. The replica preset with rpx at 90
+and 75 kOhm instead of 110 (22% and 47% more current) settled at 31.2 and 31.1 us at ss_cold, so
+the preset's distance from lock is not what sets the time there.
 
 **A code change takes about 10 us to settle.** In the whole bench at tt (CI run of 0b3c52f) the
 search's change from code 64 to 32 first lowers the frequency by about 1%, and it is still 4.4% below its
@@ -421,19 +426,98 @@ which reads as a supply sensitivity. With 900 um2 or more a side the ss_cold sup
 read 3.2 %/V or drove vc out of the integrator's range (lock-point decks of scratch copies, tt and
 ss_cold). Tying the bulk to the tail coupled V_F into V_REF and cost some 30 deg of margin.
 
-**The OTA's offset spread is now 0.67 mV, held back by V_REF's source resistance.** The kit gives
-pfet_01v8_lvt a threshold spread of 10.9 mV um, so the budget of about 0.35 mV needs some 2000 um2
-a side, which the 215 kOhm string cannot settle. The second attempt, now in the design, has
+**The OTA's offset spread is 0.67 mV, held back by V_REF's source resistance.** The kit gives
+pfet_01v8_lvt a threshold spread of 10.9 mV um, so the budget of about 0.3 mV needs some 2000 um2
+a side or more, which the 215 kOhm string cannot settle. The second attempt, in the design, has
 600 um2 a side of pfet_01v8_lvt (two w = 20, l = 15) with the bulk on vdda, a strong-inversion lvt
 mirror of two w = 6, l = 20 in series a side, a w = 4, l = 4 second-stage sink for zero systematic
 offset, a 6 uA load, a 1.8 pF and 150 kOhm Miller network, and clamps that short d2 to d1 and cut
-the second stage while ready is low. Twenty fixed-seed samples of ``ota_offset`` gave sigma(Vos) of
+the second stage until release. Twenty fixed-seed samples of ``ota_offset`` gave sigma(Vos) of
 0.67 mV at tt and 0.70 mV at ss_cold, and systematic offsets of +0.015, +0.049 and -0.009 mV at tt,
 ss_cold and ff_hot (``ota_ac``). Gain is 89 to 90 dB and the integrator's margin 77, 85 and 68 deg
-at tt, ss_cold and ff_hot, now with V_REF fed through 215 kOhm of res_high_po as in the core. Ten
-samples of the supply bench at tt read 0.10 to 1.17 %/V, so one sample still misses the row. A
-lower V_REF source resistance, or a pair isolated from V_REF until ready, would allow a larger
-pair. Both change the V_REF string, and neither was tried.
+at tt, ss_cold and ff_hot, with V_REF fed through 215 kOhm of res_high_po as in the core. Ten
+samples of the supply bench at tt read 0.10 to 1.17 %/V with the lock-point decks' earlier 9 us
+settle, and up to 5.9 %/V was seen at ss_cold.
+
+**How much offset the supply row allows.** An offset Vos of the OTA puts V_F at V_REF + Vos, so the
+converter sees x + Vos/vdda instead of x. With R_eq = k R1 - R2 and k = x/(1-x), the frequency
+moves by (R1/R_eq) Vos / ((1-x)^2 vdda), which is about 9.8 Vos/vdda with R1 = 168 kOhm,
+R_eq = 40 kOhm and x = 0.34. That term falls with the supply, and over the 1.5 to 1.65 V step,
+where the slope is largest, it adds 9.8 Vos/(1.5 V x 1.65 V), or 0.39 %/V for each mV. A scratch
+run of the supply bench at tt with an ideal 1 mV source in series with the OTA's V_REF input (a
+copy of the deck, not the product) moved the frequency at 1.8 V by +0.54% and the sensitivity from
+0.61 to 0.95 %/V, so 0.33 %/V per mV (schematic, converter extracted). With a nominal sensitivity
+of 0.55 to 0.67 %/V the row leaves 0.85 to 1.1 mV on the side that adds to it. Thirty samples
+need about three sigma of room, so sigma(Vos) must stay below about 0.3 mV.
+
+**A third attempt reached 0.16 mV with V_REF from eight parallel strings, and was not adopted.**
+It lowers V_REF's source resistance first. The string is repeated eight times in parallel, which
+keeps every tap ratio exactly, and the trim mux switches are w = 2. An op probe of the cell with
+10 nA into V_REF gave 27.5 kOhm at tap 3 at tt, against 215 kOhm, of which the minimum-width mux
+took 16 kOhm. The string takes 16.3 uA at 1.8 V instead of 2.0 uA, about 25.6 uW more. The OTA had
+6000 um2 a side (eight pfet_01v8_lvt of w = 50, l = 15, bulk on vdda), a 4 uA tail, a mirror of two
+nfet_01v8_lvt w = 12, l = 20 in series a side at the same current density, and a 6 pF and
+150 kOhm Miller network (4.2 pF and 100 kOhm gave 62 deg at tt and 50.5 deg at ff_hot). Runs of
+that change (schematic, converter extracted where the bench uses it) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold
+     - tt
+     - ff_hot
+   * - ``ota_offset``, sigma(Vos) of 20 samples
+     - 0.186 mV
+     - 0.158 mV
+     - not run
+   * - ``ota_ac`` systematic offset
+     - +0.057 mV
+     - +0.024 mV
+     - +0.001 mV
+   * - ``ota_ac`` gain
+     - 89.8 dB
+     - 90.7 dB
+     - 89.7 dB (84.5 dB at 1.5 V)
+   * - ``integrator`` phase margin
+     - 94.0 deg
+     - 82.1 deg
+     - 71.6 deg
+   * - ``supply``, nominal
+     - 0.426 %/V (tap 4)
+     - 0.499 %/V (tap 2)
+     - 0.592 %/V (tap 1)
+   * - ``supply``, 10 samples
+     - not run
+     - 0.376 to 0.685 %/V (8 of 10 run)
+     - not run
+   * - ``tuning`` range margin
+     - not run
+     - 25.2% (tap 2)
+     - -0.71% (tap 1)
+
+The eight strings forced the correction of the null deck below, which moves every corner to a
+lower tap. At ff_hot code 127 then locks at 16.11 MHz, so ``range_margin`` would be lost until the
+converter's range is re-centred, which changes the drawn converter. The start-up, whole and
+temperature benches and the mismatch runs at ss_cold and ff_hot were not run on it. The
+offset and the tt samples show that a plain two-stage OTA can meet the row once V_REF is stiff,
+and the change waits for the re-centred converter. The slew up of ``ota_offset`` fell to 0.10 V/us at
+ss_cold, and one ss_cold sample found no crossing within its 25 us window.
+
+**The null deck counts the string's current as R1's.** ``benches/trim.py`` takes R1 and R2 from
+the current of the deck's only supply, which also feeds the V_REF string. With one string (2 uA
+beside about 7 uA in R1) that moves k_null to 0.5214 at tt, against 0.5090 from R1's own current,
+which matches the ``resistors`` bench (x_null 0.3373). With eight strings it read 0.544 and chose
+tap 6 at tt. A copy of the deck with the string on its own source moved the best taps from 6, 3
+and 2 to 4, 2 and 1 at ss_cold, tt and ff_hot. The fix is not in the design yet, because the
+lower taps raise the locked frequency (code 64 at 15.54 MHz on tap 2 against 15.10 MHz on tap 3
+at tt) and the range must be re-centred with it. With the replica and C_H preset branches of
+the start-up the null at ff_hot reads 0.540 and picks tap 5, where it read 0.516 and tap 2 before
+them (null decks of the supply bench at ff_hot, commit 324d1d0 and this change). The likely cause
+is the leakage of those branches while they are off, which the deck also counts as R1's current
+and which grows fast with temperature. It was not probed. The temperature bench judges the taps
+in use, and reads 62 ppm/C at ff_hot on tap 5 (scratch run
+of this change). The item is on the pending list as ``trim-null-current``.
 
 **The OTA lost gain at 0.42 V common mode at ff_hot.** With regular NMOS in the mirror the input
 pair neared triode and the gain fell to 64 dB. An nfet_01v8_lvt mirror of w = 4, l = 8 raised it

@@ -118,8 +118,8 @@ design does about it now.
    * - sigma(Vos) of about 1.5 mV made supply sensitivity depend on mismatch (0.05 to
        0.69 %/V over six samples at tt).
      - high
-     - Not fixed yet. One re-sized OTA reached 0.20 mV but moved the nominal supply
-       sensitivity to 1.63 %/V, and was not adopted (design notes).
+     - Not met. The OTA in the design has 0.67 mV. A third attempt with V_REF from eight
+       parallel strings reached 0.16 mV and waits for a re-centred converter (design notes).
      - Row ``supply_sensitivity_mismatch``, on the pending list
    * - Start-up overshot by 86% at tt and 139% at ff_hot: an unbiased OTA sank about 100 uA,
        the C_H preset hung on the V_REF string, and the presets let go during the ramp.
@@ -127,8 +127,8 @@ design does about it now.
      - The OTA is biased at ready but clamped at its balance point until release, which
        waits for a timer after ready and for the end of a fast ramp. Both presets come from
        their own switched branches and let go at release, and V_REF feeds none of them. Four
-       attempts are recorded in the design notes. Overshoot is met at every corner, and
-       settling misses at ss_cold (31.3 us), where the loop's own tail is slow.
+       attempts are recorded in the design notes. C_INT went from 25 to 20 pF, because the
+       loop's own tail at ss_cold was too slow for 30 us.
      - Rows ``startup_overshoot`` and ``startup_settle`` at every corner
    * - lock rose before the loop had settled on the frozen code.
      - medium
@@ -198,7 +198,7 @@ names what covers it now, or says that it was not run.
        VCO.
      - high
      - The transistor run waits 32 us after ready and the product 1024 us. At ss_cold release
-       comes 5.6 us after ready and the loop settles about 21 us after ready, inside the wait.
+       comes 5.6 us after ready and the loop settles about 12 us after ready, inside the wait.
        No check asserts that a window opens only after release.
      - ``startup`` at every corner; ``whole`` at every corner
    * - A slow or stalling supply ramp releases the loop below 1.5 V and the search freezes a
@@ -209,8 +209,7 @@ names what covers it now, or says that it was not run.
      - ``bias`` (1 ms ramp, ready only); testbench case "drifting count"
    * - At ss, -40 C and 1.5 V start-up settles too late, or ready never rises.
      - high
-     - That is the ss_cold corner. ready rises, but settling misses at 31.3 us, and the row is
-       on the pending list.
+     - That is the ss_cold corner. ready rises, and start-up settles at 22.2 us there.
      - ``startup_settle`` and ``bias_startup`` at ss_cold
    * - The ramp-rate hold of the release timer sits near the specified ramp rate, so whether it
        acts depends on process.
@@ -236,7 +235,7 @@ names what covers it now, or says that it was not run.
      - medium
      - Not run. The start-up bench runs at code 64 only.
      - none
-   * - The C_H preset is fixed at 0.158 vdda while the locked V_A moves with the tap.
+   * - The C_H preset is fixed at 0.143 vdda while the locked V_A moves with the tap.
      - low
      - Not run at taps 0 and 7.
      - none

@@ -42,6 +42,12 @@ vdda is up. The product's search then waits 1024 reference cycles, so a slow sup
 ended before the first trial. A wake from sleep starts no search: the code is kept, and lock
 rises again once clk_out has run 2048 cycles.
 
+At power-up the loop starts from two presets. vc comes from a replica of the VCO's V-to-I, which
+puts the VCO below its lock frequency at every corner, and the hold node V_A of the converter from
+its own switched divider. The OTA is biased at ready but held at its balance point, and a release
+timer in the core lets go of the OTA and both presets only once the OTA has settled and the
+supply ramp has ended, so the loop pulls in from below without overshoot.
+
 The converter core is drawn in Magic (`layout/namtick_converter.tcl`), and every bench that uses
 it simulates its extracted netlist (capacitance only). R1 is res_high_po at 1.41 um, a width the
 kit's generator draws. Each locking bench finds the corner's best tap of the V_REF string itself,
