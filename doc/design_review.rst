@@ -243,4 +243,4 @@ names what covers it now, or says that it was not run.
      - low
      - Both presets are switched off at release (the replica's foot switch and both ends of the
        C_H divider), and the timer then rests on a full capacitor.
-     - Netlist; ``power`` at tt was not rerun with the own C_H divider
+     - Netlist; ``power`` at tt (58.2 uW in a scratch run of the whole bench with them)
