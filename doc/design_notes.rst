@@ -519,6 +519,17 @@ and which grows fast with temperature. It was not probed. The temperature bench 
 in use, and reads 62 ppm/C at ff_hot on tap 5 (scratch run
 of this change). The item is on the pending list as ``trim-null-current``.
 
+**Two ss_cold samples of the supply row gave no figure.** In the CI run of aab1198 (schematic,
+converter extracted) every mismatch sample of the supply bench that gave a figure lay within
+1 %/V, from 0.146 to 0.836 %/V over the three corners. Samples 4 and 10 at ss_cold gave none. The
+first probe of the lock-point search at 1.5 V ran at about 13.4 MHz, some 19% above the lock near
+11.25 MHz, and vc left the integrator's range within the window, so the bench stopped. The first
+guess comes from the null deck's R_eq and a fixed charge-sharing factor, and both are skewed by
+the supply current that the deck counts as R1's (see the note above). With C_INT at 20 pF the drift
+over the window is a quarter larger than with 25 pF, which may be why it showed now. A first guess
+from the sample's own nominal run, or a probe that treats vc at a rail as a drift of known sign,
+would give these samples a figure. Neither was tried.
+
 **The OTA lost gain at 0.42 V common mode at ff_hot.** With regular NMOS in the mirror the input
 pair neared triode and the gain fell to 64 dB. An nfet_01v8_lvt mirror of w = 4, l = 8 raised it
 to 74 dB and cut the offset spread from 2.3 mV to 1.5 mV.

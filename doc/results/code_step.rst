@@ -7,7 +7,8 @@ loop has settled, steps to 32 and returns to 64 after 16 us. Each figure is the 
 over the whole divider cycles of clk_out in a 4 us window, against the final frequency of that
 code (12 to 16 us after the step to 32, and the settled window before it for the return to 64).
 ``make code-step`` runs it and writes ``code_step.txt``. The run took 14.5 minutes of wall time
-on one thread of a shared machine.
+on one thread of a shared machine. C_INT was 25 pF in every run below. The design now has
+20 pF, and the bench has not been rerun on it.
 
 Before
 ------

@@ -55,12 +55,12 @@ from the converter's own temperature null.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 267f8bc
+The figures below come from one run of `.ci/run` on a clean clone of commit aab1198
 (`signoff run` on `signoff/namtick.toml` and `signoff/namtick_converter.toml`), on 8 cores with
-nothing else running. It took 2802 s (46.7 minutes), of which the whole bench, about 46 minutes a
-corner, sets the length, so the 45-minute budget is not met. `namtick` ended SIGNOFF OPEN with
-every failed row on `signoff/pending`, and `namtick_converter` ended SIGNOFF PASS (DRC zero, LVS
-matched). Later commits change only documents, comments and the reasons on the pending list.
+nothing else running. It took 2985 s (49.8 minutes), of which the whole bench, 37 to 43 CPU
+minutes a corner, sets the length, so the 45-minute budget is not met. `namtick` ended SIGNOFF
+OPEN with every failed row on `signoff/pending`, and `namtick_converter` ended SIGNOFF PASS (DRC
+zero, LVS matched). Later commits change only documents and the reasons on the pending list.
 
 Every bench that uses the converter simulates its extracted netlist (capacitance only) with the
 other blocks on schematic transistors. The whole and startup benches run at reltol 1e-4 with a
@@ -69,24 +69,24 @@ over the corners and samples shown, negative where the row is missed.
 
 | Row | Limit | ss_cold | tt | ff_hot | Unit | Margin | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 2.5 | – | 0.5903 | – | % | 1.91 | schematic, converter extracted |
-| function | ≤ 2.5 | 0.8589 | 0.5903 | 0.5759 | % | 1.64 | schematic, converter extracted |
+| function_tt | ≤ 2.5 | – | 0.1743 | – | % | 2.33 | schematic, converter extracted |
+| function | ≤ 2.5 | 1.194 | 0.1743 | 1.252 | % | 1.25 | schematic, converter extracted |
 | code_vs_model | ≤ 4 | – | – | – | steps | – | – |
 | model_agreement | ≤ 0.3 | – | – | – | % | – | – |
-| power | ≤ 120 | – | 52.9 | – | uW | 67.1 | schematic, converter extracted |
+| power | ≤ 120 | – | 58.16 | – | uW | 61.8 | schematic, converter extracted |
 | calibration | ≥ 0.99 | – | – | – |  | – | – |
-| startup_settle | ≤ 30 | 19.84 | 22.68 | 20.77 | us | 7.32 | schematic, converter extracted |
-| startup_overshoot | ≤ 2 | 0.0047 | 69.75 | 126.5 | % | -124 | schematic, converter extracted |
-| bias_startup | ≤ 2 | 0.5554 | 0 | 0 | us | 1.44 | schematic |
-| temperature_coefficient | ≤ 250 | 53.69 | 53.58 | 54.39 | ppm/C | 196 | schematic, converter extracted |
-| temperature_coefficient_stretch | ≤ 100 (stretch) | 53.69 | 53.58 | 54.39 | ppm/C | – | schematic, converter extracted |
-| supply_sensitivity | ≤ 1 | 0.6148 | 0.5427 | 0.674 | %/V | 0.326 | schematic, converter extracted |
-| supply_sensitivity_stretch | ≤ 0.5 (stretch) | 0.6148 | 0.5427 | 0.674 | %/V | – | schematic, converter extracted |
-| supply_sensitivity_mismatch | ≤ 1 | 0.3031 to 3.428 | 0.1177 to 1.73 | 0.2029 to 1.808 | %/V | -2.43 | schematic, converter extracted |
-| tuning_step_mismatch | ≤ 0.7 | – | 0.6804 to 0.6908 | – | % | 0.0092 | schematic, converter extracted |
-| integrator_phase_margin | ≥ 55 | 79.55 | 77.39 | 75.17 | deg | 20.2 | schematic |
-| tuning_span | ≥ 30 | 30.5 | 30.37 | 30.12 | % | 0.116 | schematic, converter extracted |
-| tuning_step | ≤ 0.7 | 0.6833 | 0.6808 | 0.668 | % | 0.0167 | schematic, converter extracted |
+| startup_settle | ≤ 30 | 22.15 | 18.70 | 16.52 | us | 7.85 | schematic, converter extracted |
+| startup_overshoot | ≤ 2 | 0.0031 | 0.0953 | 0.4703 | % | 1.53 | schematic, converter extracted |
+| bias_startup | ≤ 2 | 0.5688 | 0 | 0 | us | 1.43 | schematic |
+| temperature_coefficient | ≤ 250 | 52.95 | 51.79 | 62.25 | ppm/C | 188 | schematic, converter extracted |
+| temperature_coefficient_stretch | ≤ 100 (stretch) | 52.95 | 51.79 | 62.25 | ppm/C | – | schematic, converter extracted |
+| supply_sensitivity | ≤ 1 | 0.3481 | 0.5476 | 0.613 | %/V | 0.387 | schematic, converter extracted |
+| supply_sensitivity_stretch | ≤ 0.5 (stretch) | 0.3481 | 0.5476 | 0.613 | %/V | – | schematic, converter extracted |
+| supply_sensitivity_mismatch | ≤ 1 | 0.1455 to 0.3863 (8 of 10) | 0.1778 to 0.7648 | 0.1712 to 0.8361 | %/V | – | schematic, converter extracted |
+| tuning_step_mismatch | ≤ 0.7 | – | 0.671 to 0.6816 | – | % | 0.0184 | schematic, converter extracted |
+| integrator_phase_margin | ≥ 55 | 87.31 | 79.19 | 70.61 | deg | 15.6 | schematic |
+| tuning_span | ≥ 30 | 30.57 | 30.35 | 30.09 | % | 0.0893 | schematic, converter extracted |
+| tuning_step | ≤ 0.7 | 0.6853 | 0.6811 | 0.6862 | % | 0.0138 | schematic, converter extracted |
 | tap_span | ≥ 5 | 5.262 | 5.255 | 5.251 | % | 0.251 | schematic |
 | resistor_null | ≥ 0.28 and ≤ 0.4 | 0.3473 | 0.3373 | 0.3359 |  | 0.0527 | schematic, converter extracted |
 | logic_bench | ≤ 0 | – | – | – |  | – | – |
@@ -98,20 +98,23 @@ over the corners and samples shown, negative where the row is missed.
 | flow_hold_fast | ≥ 0 | – | – | – | ns | – | – |
 | search_waits_for_ready | ≤ 0 | – | 0 | – |  | 0 | RTL in Icarus |
 | lock_waits_for_wake | ≤ 0 | – | 0 | – |  | 0 | RTL in Icarus |
-| range_margin | ≥ 1 | 2.104 | 27.12 | 2.005 | % | 1.01 | schematic, converter extracted |
-| clk_out_period_ripple | ≤ 1 | 0.3408 | 0.2971 | 0.5871 | % | 0.413 | schematic, converter extracted |
+| range_margin | ≥ 1 | 1.883 | 27.36 | 11.58 | % | 0.883 | schematic, converter extracted |
+| clk_out_period_ripple | ≤ 1 | 0.1285 | 0.2407 | 0.4798 | % | 0.520 | schematic, converter extracted |
 | phi1_whole_cycles | ≥ 6.99 and ≤ 7.01 | 6.997 | 6.995 | 6.995 |  | 0.00512 | schematic |
 | converter_step | ≤ 0.7 | 0.6831 | 0.6819 | 0.6785 | % | 0.0169 | extracted |
 | converter_span | ≥ 30 | 30.62 | 30.42 | 30.17 | % | 0.173 | extracted |
 
-At ss_cold the whole bench froze code 2, at tt code 52 and at ff_hot code 120, each at its own
-best tap (6, 3 and 2), with lock 133 to 134 us after the ramp. Rows without a figure wait for
-parts that are not built yet: the real-number model (`calibration`, `code_vs_model`,
-`model_agreement`), the bench around it (`logic_bench`) and the OpenROAD flow (`flow_*`).
-`range_margin`, `clk_out_period_ripple`, `phi1_whole_cycles`, `search_waits_for_ready` and
-`lock_waits_for_wake` are the project's own rows, and `converter_step` and `converter_span` judge
-the drawn converter alone, with V_F held at V_REF. Plots drawn by `doc/plots.py` from the same
-run are in `doc/plots/` (tuning range and start-up at the three corners), with the layout.
+At ss_cold the whole bench froze code 1, at tt code 52 and at ff_hot code 92, each at its own
+best tap (6, 3 and 5), with lock 133 to 134 us after the ramp. Every mismatch sample of the supply
+bench that gave a figure lies within 1 %/V, but two samples at ss_cold gave none, because vc left
+the integrator's range at a probe of the lock-point search about 19% above lock, so
+`supply_sensitivity_mismatch` is not met. Rows without a figure wait for parts that are not built
+yet: the real-number model (`calibration`, `code_vs_model`, `model_agreement`), the bench around
+it (`logic_bench`) and the OpenROAD flow (`flow_*`). `range_margin`, `clk_out_period_ripple`,
+`phi1_whole_cycles`, `search_waits_for_ready` and `lock_waits_for_wake` are the project's own
+rows, and `converter_step` and `converter_span` judge the drawn converter alone, with V_F held at
+V_REF. Plots drawn by `doc/plots.py` from the same run are in `doc/plots/` (tuning range and
+start-up at the three corners), with the layout.
 
 ## Using it
 
