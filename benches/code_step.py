@@ -20,7 +20,9 @@ STOP = 52e-6
 WINDOW = 4e-6
 EDGE = 2e-9
 
-PROBES = ["va", "vf", "vref", "vc", "cr", "chb5", "chb6"]
+# node of the core or of its converter
+PROBES = {node: f"xcore.{node}" for node in ("vf", "vref", "vc")}
+PROBES.update({node: f"xcore.xconv.{node}" for node in ("va", "cr", "chb5", "chb6")})
 
 
 def code_source(bit: int) -> str:
@@ -43,11 +45,7 @@ def body() -> str:
                   f"rt{bit} trim{bit}s trim{bit} 10k"]
     for bit in range(7):
         lines += [code_source(bit), f"rc{bit} code{bit}s code{bit} 1k"]
-    saves = " ".join(f"v(xcore.{node})" for node in PROBES)
-    saves = saves.replace("v(xcore.cr)", "v(xcore.xconv.cr)").replace(
-        "v(xcore.va)", "v(xcore.xconv.va)")
-    saves = saves.replace("v(xcore.chb5)", "v(xcore.xconv.chb5)").replace(
-        "v(xcore.chb6)", "v(xcore.xconv.chb6)")
+    saves = " ".join(f"v({PROBES[node]})" for node in PROBES)
     lines += [
         "xcore vdda vddd 0 trim0 trim1 trim2 code0 code1 code2 code3 code4 code5 code6 clk_out "
         "ready_iso namtick_core",
@@ -58,7 +56,7 @@ def body() -> str:
         "set num_threads=1",
         "set filetype=binary",
         f"tran 1n {STOP:.6e} 0 0.5n",
-        "rusage totaltime",
+        "rusage time",
         f"write step.raw v(clk_out) v(vdda) {saves}",
         ".endc",
     ]
@@ -66,10 +64,9 @@ def body() -> str:
 
 
 def probe(plot, node: str) -> np.ndarray:
-    for name in (f"xcore.{node}", f"xcore.xconv.{node}"):
-        if name in plot:
-            return plot[name].real
-    raise SimulationError(f"no probe of {node} in the run")
+    if PROBES[node] not in plot:
+        raise SimulationError(f"no probe of {node} in the run")
+    return plot[PROBES[node]].real
 
 
 def main() -> int:
