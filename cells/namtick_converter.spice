@@ -20,39 +20,38 @@ xq4 top vss namtick_converter_mim4
 .subckt namtick_converter vdda vss vf phi1 phi1b phi2 phi2b code0 code1 code2 code3 code4 code5 code6
 + ready readyb vc vpre_a vpre_c
 
-* R1, ten res_high_po segments of 16.8 kOhm (168 kOhm)
+* R1, ten res_high_po segments of 17.6 kOhm (176 kOhm)
 * w = 1.41 um, a width that the kit's layout generator draws.
-* R2 is 0.284 R1, which puts the null of the first-order temperature coefficient near k = 0.51
+* R2 is 0.282 R1, which puts the null of the first-order temperature coefficient near k = 0.51
 * (505 ppm/C for these segments, whose heads carry none, against 892 ppm/C for res_generic_po).
-* R_eq = k R1 - R2 is then 38 kOhm at tt. With the charge sharing of C_H and C_R the
+* R_eq = k R1 - R2 is then 40.6 kOhm at tt. With the charge sharing of C_H and C_R the
 * switched capacitor draws 13% less than f C_R V_A.
-* The null moves to higher k at res high and lower k at res low, so the best tap moves from 3
-* (tt, ff_hot) to 6 (ss_cold) and R_eq rises with it. Both resistors are scaled so that, with the
-* drawn array's wiring, 16 MHz lies near code 3 at ss_cold (tap 6) and near code 121 at ff_hot
-* (tap 2). Each of the three corners' nulls lies within a seventh of a tap step of a boundary
-* between taps, so a corner can pick either neighbour.
-xr1a vdda r1n1 vss sky130_fd_pr__res_high_po_1p41 l=71.56
-xr1b r1n1 r1n2 vss sky130_fd_pr__res_high_po_1p41 l=71.56
-xr1c r1n2 r1n3 vss sky130_fd_pr__res_high_po_1p41 l=71.56
-xr1d r1n3 r1n4 vss sky130_fd_pr__res_high_po_1p41 l=71.56
-xr1e r1n4 r1n5 vss sky130_fd_pr__res_high_po_1p41 l=71.56
-xr1f r1n5 r1n6 vss sky130_fd_pr__res_high_po_1p41 l=71.56
-xr1g r1n6 r1n7 vss sky130_fd_pr__res_high_po_1p41 l=71.56
-xr1h r1n7 r1n8 vss sky130_fd_pr__res_high_po_1p41 l=71.56
-xr1i r1n8 r1n9 vss sky130_fd_pr__res_high_po_1p41 l=71.56
-xr1j r1n9 vf   vss sky130_fd_pr__res_high_po_1p41 l=71.56
+* The null moves to higher k at res high and lower k at res low, so the tap in use is 4 at
+* ss_cold, 2 at tt and 1 at ff_hot, and R_eq moves about 3.3% a tap. Both resistors are scaled
+* together, which keeps the null, so that 16 MHz lies about 3.6% inside the locked range at
+* both ends: code 0 at ss_cold and code 127 at ff_hot, each at its own tap.
+xr1a vdda r1n1 vss sky130_fd_pr__res_high_po_1p41 l=75.17
+xr1b r1n1 r1n2 vss sky130_fd_pr__res_high_po_1p41 l=75.17
+xr1c r1n2 r1n3 vss sky130_fd_pr__res_high_po_1p41 l=75.17
+xr1d r1n3 r1n4 vss sky130_fd_pr__res_high_po_1p41 l=75.17
+xr1e r1n4 r1n5 vss sky130_fd_pr__res_high_po_1p41 l=75.17
+xr1f r1n5 r1n6 vss sky130_fd_pr__res_high_po_1p41 l=75.17
+xr1g r1n6 r1n7 vss sky130_fd_pr__res_high_po_1p41 l=75.17
+xr1h r1n7 r1n8 vss sky130_fd_pr__res_high_po_1p41 l=75.17
+xr1i r1n8 r1n9 vss sky130_fd_pr__res_high_po_1p41 l=75.17
+xr1j r1n9 vf   vss sky130_fd_pr__res_high_po_1p41 l=75.17
 
-* R2, ten res_generic_po segments of 4.75 kOhm (47.5 kOhm)
-xr2a vf   r2n1 sky130_fd_pr__res_generic_po w=1 l=92.59
-xr2b r2n1 r2n2 sky130_fd_pr__res_generic_po w=1 l=92.59
-xr2c r2n2 r2n3 sky130_fd_pr__res_generic_po w=1 l=92.59
-xr2d r2n3 r2n4 sky130_fd_pr__res_generic_po w=1 l=92.59
-xr2e r2n4 r2n5 sky130_fd_pr__res_generic_po w=1 l=92.59
-xr2f r2n5 r2n6 sky130_fd_pr__res_generic_po w=1 l=92.59
-xr2g r2n6 r2n7 sky130_fd_pr__res_generic_po w=1 l=92.59
-xr2h r2n7 r2n8 sky130_fd_pr__res_generic_po w=1 l=92.59
-xr2i r2n8 r2n9 sky130_fd_pr__res_generic_po w=1 l=92.59
-xr2j r2n9 va   sky130_fd_pr__res_generic_po w=1 l=92.59
+* R2, ten res_generic_po segments of 4.96 kOhm (49.6 kOhm)
+xr2a vf   r2n1 sky130_fd_pr__res_generic_po w=1 l=97.19
+xr2b r2n1 r2n2 sky130_fd_pr__res_generic_po w=1 l=97.19
+xr2c r2n2 r2n3 sky130_fd_pr__res_generic_po w=1 l=97.19
+xr2d r2n3 r2n4 sky130_fd_pr__res_generic_po w=1 l=97.19
+xr2e r2n4 r2n5 sky130_fd_pr__res_generic_po w=1 l=97.19
+xr2f r2n5 r2n6 sky130_fd_pr__res_generic_po w=1 l=97.19
+xr2g r2n6 r2n7 sky130_fd_pr__res_generic_po w=1 l=97.19
+xr2h r2n7 r2n8 sky130_fd_pr__res_generic_po w=1 l=97.19
+xr2i r2n8 r2n9 sky130_fd_pr__res_generic_po w=1 l=97.19
+xr2j r2n9 va   sky130_fd_pr__res_generic_po w=1 l=97.19
 
 * SC switches
 * 4/0.15 keeps R times the largest C_R (36 pF) near 10 ns against a 7-cycle phase of 440 ns.

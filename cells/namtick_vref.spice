@@ -5,10 +5,11 @@
 * String units
 * One unit is res_high_po w=1 l=8.06 (3.0 kOhm) and a segment is six units at l=54.2 (18.0 kOhm),
 * so every piece has the same width and a head share near 2%, and x keeps no temperature coefficient.
-* 295 units from vss to vdda: 98 below tap 0, one unit per tap step, 190 above tap 7 (2 uA at 1.8 V).
-* The taps span k = 0.4975 to 0.5526, around the null of the slow, typical and fast resistors.
+* 295 units from vss to vdda: 96 below tap 0, one unit per tap step, 192 above tap 7 (2 uA at 1.8 V).
+* The taps span k = 0.4824 to 0.5366, centred on the typical null (k = 0.509), so the slow corner
+* uses tap 6, the typical tap 3 and the fast tap 3.
 
-* bottom 98 units (xrb17 is two)
+* bottom 96 units
 xrb1  vss    nb1    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb2  nb1    nb2    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb3  nb2    nb3    vss sky130_fd_pr__res_high_po w=1 l=54.2
@@ -24,8 +25,7 @@ xrb12 nb11   nb12   vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb13 nb12   nb13   vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb14 nb13   nb14   vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrb15 nb14   nb15   vss sky130_fd_pr__res_high_po w=1 l=54.2
-xrb16 nb15   nb16   vss sky130_fd_pr__res_high_po w=1 l=54.2
-xrb17 nb16   tap0   vss sky130_fd_pr__res_high_po w=1 l=17.28
+xrb16 nb15   tap0   vss sky130_fd_pr__res_high_po w=1 l=54.2
 
 * tap steps, one unit each (1.5% of k = x/(1-x) per step)
 xrs1 tap0 tap1 vss sky130_fd_pr__res_high_po w=1 l=8.06
@@ -36,7 +36,7 @@ xrs5 tap4 tap5 vss sky130_fd_pr__res_high_po w=1 l=8.06
 xrs6 tap5 tap6 vss sky130_fd_pr__res_high_po w=1 l=8.06
 xrs7 tap6 tap7 vss sky130_fd_pr__res_high_po w=1 l=8.06
 
-* top 190 units (xrt32 is four)
+* top 192 units
 xrt1  tap7   nt1    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrt2  nt1    nt2    vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrt3  nt2    nt3    vss sky130_fd_pr__res_high_po w=1 l=54.2
@@ -68,7 +68,7 @@ xrt28 nt27   nt28   vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrt29 nt28   nt29   vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrt30 nt29   nt30   vss sky130_fd_pr__res_high_po w=1 l=54.2
 xrt31 nt30   nt31   vss sky130_fd_pr__res_high_po w=1 l=54.2
-xrt32 nt31   vdda   vss sky130_fd_pr__res_high_po w=1 l=35.7
+xrt32 nt31   vdda   vss sky130_fd_pr__res_high_po w=1 l=54.2
 
 * Trim complements, minimum inverters (static pins)
 xpi0 trim0b trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

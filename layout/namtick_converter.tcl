@@ -2,9 +2,9 @@
 
 # Values that may still move
 set r1_segments 10
-set r1_length 71.56
+set r1_length 75.17
 set r2_segments 10
-set r2_length 92.59
+set r2_length 97.19
 set c0_units 132
 set bits 7
 
