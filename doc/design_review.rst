@@ -244,3 +244,104 @@ names what covers it now, or says that it was not run.
      - Both presets are switched off at release (the replica's foot switch and both ends of the
        C_H divider), and the timer then rests on a full capacitor.
      - Netlist; ``power`` at tt (58.2 uW in a scratch run of the whole bench with them)
+
+Review of the tap rule, the start-up cell and the latched release
+-----------------------------------------------------------------
+
+The changes of this round (the tap rule from the resistors' own currents with the converter
+re-centred, one start-up cell with a latched release, a search that restarts with ready, shorter
+trials of the transistor run, a shorter wake count, and the step and integrator benches) were
+written up as a short change to the plan and given, with the specification and the plan only, to
+a reviewer who had not worked on them. The cases were worked by hand and with small scripts;
+nothing was simulated in the review. The fix and cover columns say what was then done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Re-centring by 5% leaves ff_hot code 127 locking 1.9 to 2.7% above 16 MHz, because the
+       taps moving from 6 and 5 to 4 and 1 widen the ff_hot to ss_cold ratio from 1.66 to 1.77
+       (hand estimate from 18.8 and 10.25 MHz at taps 3 and 7); about 10.5% would be needed.
+     - high
+     - Not confirmed. The hand estimate starts from the plan's older lock points. Lock-point runs
+       at the true taps gave f(0) = 17.396 MHz at ss_cold and f(127) = 16.192 MHz at ff_hot
+       before the change, and 16.571 and 15.423 MHz after R1 and R2 were lengthened by 4.96%,
+       so 3.6% of margin at both ends (schematic, converter extracted).
+     - ``range_margin`` at every corner
+   * - A part of C_0 switched by the trim pins moves C_0 by about 5% over taps 1 to 4, which
+       breaks either the span (153 units, 29.3%) or the code-0 step (139 units, 0.72%).
+     - high
+     - Not built. Re-centring with the resistors alone leaves 3.6% at both ends.
+     - ``tuning_span``, ``tuning_step``, ``range_margin``
+   * - The new taps and the longer resistors lower the loop gain at ss_cold to about 0.92 of
+       its old value, so the loop's time constant may pass the 2.6 us that the 4 us settling
+       allows.
+     - medium
+     - Watched, not changed: C_INT stays 20 pF unless the start-up or whole bench at ss_cold
+       shows it.
+     - ``startup_settle`` at ss_cold; ``function`` at ss_cold
+   * - The ramp detector holds cdl only above about 0.1 V/us. On a 20 us wake ramp to 1.5 V,
+       release comes at 1.14 to 1.20 V, about 4.5 us before the ramp ends, and is then latched.
+     - medium
+     - The wake ramp of vdda is bounded at 10 us, the ramp the start-up row benches, and the
+       power-on ramp at 2 ms, which the product's start wait of 1024 reference cycles covers.
+       Slower wake ramps were not run.
+     - ``startup`` at every corner (10 us ramp); README and datasheet bounds
+   * - The charger raises cdl by only 0.29 V/us, so a step of 1.5 to 1.95 V in 0.2 us at
+       ff_hot leaves vdda ahead of cdl by a pfet threshold and release falls even with the
+       ramp detector cut off.
+     - low
+     - A weak pfet gated by releaseb holds cdl at vdda once released, and loses against the
+       readyb switch when ready falls.
+     - ``supply_step_release`` (0.3 V in 1 us); a scratch run with 0.45 V in 0.1 us, in the
+       design notes
+   * - ready falling has no clock to act on: ref_clk is absent after power-on and clk_out
+       stops with vdda, so a ready pulse shorter than a reference cycle during a search is
+       missed about 70% of the time, and the trial in progress is counted on a disturbed loop.
+     - medium
+     - ready low sets a restart flag asynchronously in vddd; the search sees the flag on its
+       next reference edge and starts again from code 64. lock and the wake count are cleared
+       asynchronously by ready as before.
+     - testbench case with a short ready pulse between reference edges
+   * - The phase-margin bench has no DC path through the integrator, so V_F must match V_REF by
+       resistor values alone, and a 0.2 mV offset leaves the second stage at a rail.
+     - medium
+     - The bench places vc by its own operating-point search and fails when vc lies within
+       0.2 V of a rail.
+     - ``integrator_phase_margin`` at every corner
+   * - CPU: a whole bench of about 95 us, a start-up bench with steps and 14 tuning codes bring
+       the sign-off to 375 to 400 CPU minutes with the model's 200 samples.
+     - medium
+     - Fewer probes per lock point, the steps carried in the start-up run, shorter trials.
+       The measured total is in the README.
+     - CI wall and CPU time in the README
+   * - START is counted from ready; nothing bounds the power-on ramp, and 1024 reference cycles
+       cover ramps up to about 2.1 ms.
+     - low
+     - The power-on ramp is bounded at 2 ms in the README and datasheet.
+     - testbench case "late ready"
+   * - With the true taps the typical null sat at tap 2 and the fast one at tap 1, so the taps
+       spanned -2.9 to +7.1% in k about the typical null instead of the specification's 5%
+       either side.
+     - low
+     - The string is centred on the typical null: two units moved from the bottom to the top,
+       which renumbers the taps and leaves every corner's k as it was (taps 6, 3 and 3).
+     - ``tap_span``; the null deck's ``best_tap`` at every corner
+   * - The 0.3 V step records only release falls, so the deviation delivered with lock high at
+       ss_cold and ff_hot is never stated.
+     - low
+     - The start-up bench prints the deviation and recovery of both steps at every corner.
+     - ``startup`` figures ``step300_*`` and ``step50_*``
+
+Checked and found sound in the same review: the tap rule and its removal of the string's and the
+presets' current, a tap step of 3.37% in R_eq, equal lengthening of R1 and R2 keeping the null,
+the C_H preset at 0.143 vdda over taps 1 to 4, the release delay on the 10 us ramp, two
+reference cycles for the read-back, 1024 wake cycles against about 30 us of ramp and settling,
+the restart before DONE, the carry rule for the steps, bracketing on a railed probe, and the size
+of the 50 mV step's effect. Not checked for want of sizes: whether the vddd keeper yields to a
+1.0 V ready at ss_cold with vddd at 1.95 V, and how switch settling moves the frequency's
+temperature null away from R_eq's.
