@@ -517,7 +517,28 @@ them (null decks of the supply bench at ff_hot, commit 324d1d0 and this change).
 is the leakage of those branches while they are off, which the deck also counts as R1's current
 and which grows fast with temperature. It was not probed. The temperature bench judges the taps
 in use, and reads 62 ppm/C at ff_hot on tap 5 (scratch run
-of this change). The item is on the pending list as ``trim-null-current``.
+of this change).
+
+The null deck now holds V_F with a source at 0.30 and 0.38 vdda, with both switch phases on so
+that V_A drains to ground. At each level the source takes the difference of R1's and R2's
+currents, and the two levels give both conductances from their own voltage drops, so nothing that
+the supply feeds beside R1 enters the null. ``tests/test_trim.py`` runs the deck on a pair of
+linear resistors with a known null of 0.508235, with and without 2 uA drawn beside R1 inside the
+cell, and both give the null within 1e-4 and the same tap. On the converter (scratch
+``signoff sim`` runs, schematic with the extracted converter) k_null came out 0.53218, 0.50902
+and 0.50578 at ss_cold, tt and ff_hot, and the tap rule picked taps 4, 2 and 1 of the string as it
+was then. At those taps code 0 locked at 17.396 MHz at ss_cold and code 127 at 16.192 MHz at
+ff_hot, so the range missed 16 MHz at ff_hot by 1.2%.
+
+**The range was re-centred on the true taps.** R1 and R2 were lengthened together (segments of
+75.17 and 97.19 um, 4.96% more resistance each at tt), which keeps their ratio and the null, and
+which scales R_eq by (17.396 + 16.192)/32. Code 0 then locked at 16.571 MHz at ss_cold and code
+127 at 15.423 MHz at ff_hot, 3.6% inside both ends (scratch lock-point runs, schematic with the
+extracted converter). The drawn converter follows from the same two lengths in the Magic script,
+and its own sign-off (``signoff run signoff/namtick_converter.toml``) passed with DRC zero, LVS
+matched and the step and span rows met. The V_REF string was then centred on the typical null
+by moving two units from its bottom to its top. A tap step is one unit, so this renumbers the
+taps and leaves every corner's k as it was: taps 6, 3 and 3 at ss_cold, tt and ff_hot.
 
 **Two ss_cold samples of the supply row gave no figure.** In the CI run of aab1198 (schematic,
 converter extracted) every mismatch sample of the supply bench that gave a figure lay within
