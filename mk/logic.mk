@@ -39,11 +39,14 @@ logic-reset: $(LOGIC_BUILD)/tb_run.vvp
 	grep -E '^unknown_outputs = [0-9]+$$' $(LOGIC_BUILD)/reset.log
 	grep -qx 'failures = 0' $(LOGIC_BUILD)/reset.log
 
-# Prints the failures of the late ready case, a search released long before vdda is up.
+# Prints the failures of late ready (a search released long before vdda is up) and of ready
+# dropping inside a window, with and without the reference.
 logic-ready: $(LOGIC_BUILD)/tb_run.vvp
 	$(VVP) -n $< +cases=ready > $(LOGIC_BUILD)/ready.log
 	grep -E '^failures = [0-9]+$$' $(LOGIC_BUILD)/ready.log
 	grep -qE '^(PASS|FAIL): late ready: no trial before ready$$' $(LOGIC_BUILD)/ready.log
+	grep -qE '^(PASS|FAIL): brown-out: search again from code' $(LOGIC_BUILD)/ready.log
+	grep -qE '^(PASS|FAIL): brown-out without reference: search again from code' $(LOGIC_BUILD)/ready.log
 
 # Prints the failures of sleep and wake: lock low from ready's fall until the wake count, code kept.
 logic-wake: $(LOGIC_BUILD)/tb_run.vvp

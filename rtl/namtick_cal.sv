@@ -7,8 +7,9 @@
 // cycles later. The first trial waits START cycles after ready, because the
 // clock runs about 1% fast while the supply ramps, and we wait out the ramp
 // rather than repeat counts, since two counts on one ramp read the same error.
-// lock falls with ready in sleep and rises at wake after WAKE VCO cycles, and
-// only reset_n starts a search.
+// ready falling at any point of the search starts it over from code 64. Once
+// the code is frozen, lock falls with ready in sleep and rises at wake after
+// WAKE VCO cycles, and no search runs at wake.
 
 module namtick_cal #(
     // ready rises at 1.0 V or more, so 1024 us outlasts the rest of a 1 ms
@@ -57,7 +58,8 @@ module namtick_cal #(
 
     state_t state;
     logic   rst_meta, rst_ref_n;
-    logic   ready_meta, ready_sync;
+    logic   ready_clear_n, ready_meta, ready_sync;
+    logic   searching;
     logic   window;
     logic   ack_meta, ack_sync, ack_last, ack_seen;
     logic   en_meta, en_sync;
@@ -73,7 +75,7 @@ module namtick_cal #(
     logic       chosen_in_tolerance, in_tolerance;
     logic       settled;
     logic       first_wake;
-    logic       wake_reset_n;
+    logic       ready_reset_n;
     logic [WAKE_BITS-1:0] wake_count;
     logic       awake;
 
@@ -90,16 +92,20 @@ module namtick_cal #(
         end
     end
 
+    // Power-down clear
+    // ready clears the VCO domain and the wake flags asynchronously, because
+    // vco_clk stops with vdda and ref_clk is absent after power-on.
+    assign ready_reset_n = reset_n & ready;
+
     // VCO counter
     // The window enable crosses on two flops and the counter clears on the
     // same edge as the synchronised enable rises, so an acknowledged window
     // never reads the previous count. Both ends of the window see the same
     // synchroniser delay, so the count is f*T within one count (two if both
-    // ends go metastable). Every flop here resets to the value its input
-    // holds while the window is closed, so reset_n needs no synchroniser in
-    // this domain.
-    always_ff @(posedge vco_clk or negedge reset_n) begin
-        if (!reset_n) begin
+    // ends go metastable). Only en_meta can see its input change when the
+    // clear lets go, and it is a synchroniser flop.
+    always_ff @(posedge vco_clk or negedge ready_reset_n) begin
+        if (!ready_reset_n) begin
             en_meta   <= 1'b0;
             en_sync   <= 1'b0;
             vco_count <= '0;
@@ -122,7 +128,6 @@ module namtick_cal #(
     // a VCO that stops inside a window stalls the search with lock low.
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
-            ready_meta  <= 1'b0;
             ready_sync  <= 1'b0;
             ack_meta    <= 1'b0;
             ack_sync    <= 1'b0;
@@ -131,7 +136,6 @@ module namtick_cal #(
             sample      <= '0;
             sample_last <= '0;
         end else begin
-            ready_meta  <= ready;
             ready_sync  <= ready_meta;
             ack_meta    <= en_sync;
             ack_sync    <= ack_meta;
@@ -140,6 +144,17 @@ module namtick_cal #(
             sample      <= sample_meta;
             sample_last <= sample;
         end
+    end
+
+    // ready clears its first flop at once, so a drop is not lost while the
+    // reference is absent, and the search still sees only the second flop.
+    assign ready_clear_n = rst_ref_n & ready;
+
+    always_ff @(posedge ref_clk or negedge ready_clear_n) begin
+        if (!ready_clear_n)
+            ready_meta <= 1'b0;
+        else
+            ready_meta <= ready;
     end
 
     // Trial and final choice
@@ -152,6 +167,7 @@ module namtick_cal #(
     assign measured = ack_seen ? sample : '0;
     assign keep_bit = measured > COUNT_TARGET;
     assign settled = state == FINAL && timer == TIMER_BITS'(SETTLE - 1);
+    assign searching = state != WAIT_READY && state != DONE;
 
     function automatic logic [COUNT_BITS:0] distance(input logic [COUNT_BITS-1:0] count);
         return (count > COUNT_TARGET) ? {1'b0, count - COUNT_TARGET}
@@ -178,6 +194,20 @@ module namtick_cal #(
             code          <= CODE_START;
             chosen_in_tolerance <= 1'b0;
             in_tolerance  <= 1'b0;
+        end else if (searching && !ready_sync) begin
+            // brown-out: start over once ready is back
+            state         <= WAIT_READY;
+            timer         <= '0;
+            window        <= 1'b0;
+            ack_seen      <= 1'b0;
+            bit_index     <= 3'd6;
+            extra         <= 1'b0;
+            kept          <= 7'd0;
+            have_dropped  <= 1'b0;
+            count_kept    <= '0;
+            count_dropped <= '0;
+            code          <= CODE_START;
+            chosen_in_tolerance <= 1'b0;
         end else begin
             case (state)
                 WAIT_READY: begin
@@ -186,11 +216,8 @@ module namtick_cal #(
                         state <= START_WAIT;
                 end
 
-                // A ready flag that drops during the wait starts it over.
                 START_WAIT: begin
-                    if (!ready_sync) begin
-                        state <= WAIT_READY;
-                    end else if (timer == TIMER_BITS'(START - 1)) begin
+                    if (timer == TIMER_BITS'(START - 1)) begin
                         timer <= '0;
                         code  <= trial;
                         state <= SETTLING;
@@ -293,23 +320,19 @@ module namtick_cal #(
     end
 
     // Lock through sleep and wake
-    // ready clears these flags asynchronously, because vco_clk stops with vdda
-    // and ref_clk is absent after power-on. first_wake stands in for the wake
-    // count until ready first falls, so the count never delays the search's
-    // own lock. Neither release is synchronised. first_wake loads only at the
-    // end of the search, and on the first VCO edge after ready rises only bit 0
-    // of the counter can change.
-    assign wake_reset_n = reset_n & ready;
-
-    always_ff @(posedge ref_clk or negedge wake_reset_n) begin
-        if (!wake_reset_n)
+    // first_wake stands in for the wake count until ready first falls, so the
+    // count never delays the search's own lock. Neither release is
+    // synchronised. first_wake loads only at the end of the search, and on the
+    // first VCO edge after ready rises only bit 0 of the counter can change.
+    always_ff @(posedge ref_clk or negedge ready_reset_n) begin
+        if (!ready_reset_n)
             first_wake <= 1'b0;
         else if (settled)
             first_wake <= 1'b1;
     end
 
-    always_ff @(posedge vco_clk or negedge wake_reset_n) begin
-        if (!wake_reset_n) begin
+    always_ff @(posedge vco_clk or negedge ready_reset_n) begin
+        if (!ready_reset_n) begin
             wake_count <= '0;
             awake      <= 1'b0;
         end else if (!awake) begin

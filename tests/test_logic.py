@@ -24,12 +24,16 @@ BUGS = {
         "assign settled = state == FINAL;"),
     "lock_through_sleep": (
         "lock ignores ready once the search is over",
-        "assign wake_reset_n = reset_n & ready;",
-        "assign wake_reset_n = reset_n;"),
+        "assign ready_reset_n = reset_n & ready;",
+        "assign ready_reset_n = reset_n;"),
     "search_at_wake": (
         "a ready flag that falls after the search starts it over",
         "DONE: ;",
         "DONE: if (!ready_sync) state <= WAIT_READY;"),
+    "counting_ignores_ready": (
+        "a window runs on to its end after ready falls",
+        "assign searching = state != WAIT_READY && state != DONE;",
+        "assign searching = state != WAIT_READY && state != DONE && state != COUNTING;"),
 }
 
 SUMMARY = re.compile(r"^(unknown_outputs|checks|failures) = (\d+)$")
@@ -90,12 +94,19 @@ def test_every_case(tmp_path, name):
     summary, passed, failed = run(build(tmp_path, BUILDS[name]))
     assert not failed, "\n".join(failed)
     assert summary["unknown_outputs"] == 0
-    # reset, nine searches with their lock checks, slow start, late ready,
+    # reset, nine searches with their lock checks, slow start, late ready, two brown-outs,
     # stopped reference, frozen code, later lock, sleep and wake, drifting count
-    assert len(passed) >= 43
+    assert len(passed) >= 55
     for case in ("pair 3-4, 4 nearer", "pair 3-4, 3 nearer", "pair 0-1, 0 nearer",
                  "pair 0-1, 1 nearer", "pair 126-127, 127 nearer", "pair 126-127, 126 nearer",
-                 "slow start", "late ready: no trial before ready", "stopped reference: code holds",
+                 "slow start", "late ready: no trial before ready", "brown-out: window closed",
+                 "brown-out: no trial", "brown-out: no decision", "brown-out: search again from code 64",
+                 "brown-out: code", "brown-out: lock rose 1 times",
+                 "brown-out without reference: lock low and code",
+                 "brown-out without reference: no decision",
+                 "brown-out without reference: search again from code 64",
+                 "brown-out without reference: code", "brown-out without reference: lock rose 1 times",
+                 "stopped reference: code holds",
                  "stopped reference: lock stays low", "frozen", "later lock: final choice stepped",
                  "later lock: lock rose", "sleep: lock low 1 ns", "sleep: lock low while",
                  "wake: lock rose after", "wake: lock low through start-up", "wake: code",
@@ -108,6 +119,13 @@ def test_reset_alone(tmp_path):
     assert not failed, "\n".join(failed)
     assert summary["unknown_outputs"] == 0
     assert sum("unknown output bits" in line for line in passed) == 4
+
+
+def test_ready_cases_alone(tmp_path):
+    summary, passed, failed = run(build(tmp_path, BUILDS["run"]), "+cases=ready")
+    assert not failed, "\n".join(failed)
+    for case in ("late ready", "brown-out", "brown-out without reference"):
+        assert sum(line.startswith(f"PASS: {case}: ") for line in passed) >= 3, case
 
 
 def test_short_start_misses_slow_loop(tmp_path):
@@ -134,6 +152,7 @@ def test_short_wake_count_misses_start_up(tmp_path):
     ("lock_next_cycle", {"later lock"}),
     ("lock_through_sleep", {"sleep", "second sleep"}),
     ("search_at_wake", {"wake with a reference"}),
+    ("counting_ignores_ready", {"brown-out", "brown-out without reference"}),
 ])
 def test_bug_fails(tmp_path, name, cases):
     summary, passed, failed = run(build(tmp_path, BUILDS["run"], buggy_rtl(tmp_path, name)))

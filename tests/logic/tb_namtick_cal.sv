@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of namtick_cal around a behavioural VCO.
-// +cases=reset runs the reset test alone, +cases=ready adds the late ready case, +cases=wake adds
-// sleep and wake, and anything else runs every case.
+// +cases=reset runs the reset test alone, +cases=ready adds late ready and the brown-outs,
+// +cases=wake adds sleep and wake, and anything else runs every case.
 
 module tb_namtick_cal #(
     parameter int START = 1024,
@@ -344,6 +344,107 @@ module tb_namtick_cal #(
               $sformatf("later lock: lock rose %.1f ns after the final code", gap));
     endtask
 
+    // Brown-out inside a window
+    bit   cut_watch = 1'b0;
+    bit   cut_decided = 1'b0;
+    logic [6:0] cut_code;
+    bit   first_pending = 1'b0;
+    logic [6:0] first_code;
+    int   lock_rises = 0;
+    bit   new_search = 1'b0;
+    int   new_windows = 0;
+    real  window_end = 0.0;
+
+    always @(code)
+        if (cut_watch && code !== cut_code && code !== 7'd64)
+            cut_decided = 1'b1;
+
+    always @(posedge dut.window) begin
+        if (first_pending) begin
+            first_code = code;
+            first_pending = 1'b0;
+            cut_watch = 1'b0;
+            new_search = 1'b1;
+        end
+        if (new_search)
+            new_windows++;
+    end
+
+    always @(negedge dut.window)
+        if (new_search)
+            window_end = $realtime;
+
+    always @(posedge lock)
+        lock_rises++;
+
+    // ready drops 0.1 us into the third window, or the reference stops there and ready drops
+    // 1 us later. The VCO stops 1 us after ready, and the reference comes back last.
+    task automatic brown_out(input real position, input bit reference);
+        string name;
+        int expected;
+        real gap;
+        name = reference ? "brown-out" : "brown-out without reference";
+        target_position = position;
+        expected = nearer_code(position);
+        restart();
+        ready = 1'b1;
+        vco_on = 1'b1;
+        repeat (3) @(posedge dut.window);
+        #100;
+        cut_code = code;
+        cut_decided = 1'b0;
+        cut_watch = 1'b1;
+        lock_rises = 0;
+        if (!reference) begin
+            ref_run = 1'b0;
+            #1000;
+        end
+
+        ready = 1'b0;
+        #1000 vco_on = 1'b0;
+        if (reference) begin
+            #1100;
+            check(dut.window === 1'b0 && code === 7'd64,
+                  $sformatf("%s: window closed and code 64 two reference cycles after ready fell, code %0d",
+                            name, code));
+            watching = 1'b1;
+            early_window = 1'b0;
+            #20.0e3;
+            check(!early_window && lock === 1'b0,
+                  $sformatf("%s: no trial and lock low while ready is low", name));
+            watching = 1'b0;
+        end else begin
+            #20.0e3;
+            check(code === cut_code && lock === 1'b0,
+                  $sformatf("%s: lock low and code %0d held while ready is low", name, code));
+        end
+
+        ready = 1'b1;
+        vco_on = 1'b1;
+        if (!reference) begin
+            #20.0e3;
+            check(code === cut_code && lock === 1'b0,
+                  $sformatf("%s: lock low and code %0d held until the reference is back", name, code));
+            ref_run = 1'b1;
+        end
+        first_code = 7'bx;
+        first_pending = 1'b1;
+        new_windows = 0;
+        #(search_time);
+        first_pending = 1'b0;
+        cut_watch = 1'b0;
+        new_search = 1'b0;
+
+        check(!cut_decided, $sformatf("%s: no decision from the cut window", name));
+        check(first_code === 7'd64, $sformatf("%s: search again from code %0d", name, first_code));
+        check(code === 7'(expected), $sformatf("%s: code %0d, expected %0d", name, code, expected));
+        gap = lock_time - window_end;
+        check(lock === 1'b1 && lock_rises == 1 && new_windows >= 7 && gap > 0.0
+              && gap < 1.0e3 * (2 * SETTLE + WINDOW),
+              $sformatf("%s: lock rose %0d times, %.1f us after the last of %0d new windows",
+                        name, lock_rises, gap / 1.0e3, new_windows));
+    endtask
+
     // Sleep and wake
     bit   sleeping = 1'b0;
     bit   wake_trial = 1'b0;
@@ -452,6 +553,8 @@ module tb_namtick_cal #(
 
         if (cases == "ready") begin
             late_ready(91.3);
+            brown_out(45.05, 1'b1);
+            brown_out(77.95, 1'b0);
         end else if (cases == "wake") begin
             sleep_wake(64.05);
         end else if (cases != "reset") begin
@@ -466,6 +569,8 @@ module tb_namtick_cal #(
             run_search(64.4, "mid range");
             slow_start(64.9);
             late_ready(91.3);
+            brown_out(45.05, 1'b1);
+            brown_out(77.95, 1'b0);
             stopped_reference(58.2);
             frozen(17.9);
             later_lock(40.2);

@@ -39,8 +39,10 @@ V_REF string. After reset a successive-approximation search sets the 7-bit code 
 The search starts only once the bias has raised ready, which crosses into vddd through an
 isolation buffer with a keeper and a two-flop synchroniser, so reset_n may be released before
 vdda is up. The product's search then waits 1024 reference cycles, so a slow supply ramp has
-ended before the first trial. A wake from sleep starts no search: the code is kept, and lock
-rises again once clk_out has run 2048 cycles.
+ended before the first trial. If ready falls during the search, the window closes, the code
+returns to 64 and the search starts over once ready is back, so a brown-out with the reference
+present costs only time. A wake from sleep starts no search: the code is kept, and lock rises
+again once clk_out has run 2048 cycles after ready.
 
 At power-up the loop starts from two presets. vc comes from a replica of the VCO's V-to-I, which
 puts the VCO below its lock frequency at every corner, and the hold node V_A of the converter from
