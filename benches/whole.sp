@@ -21,13 +21,14 @@ xcore vdda vddd 0 trim0 trim1 trim2 code0 code1 code2 code3 code4 code5 code6 cl
 cload clk_out 0 100f
 
 * Reference and reset
-* reset_n starts high so that its fall is an event for the Verilog model.
+* reset_n starts high so that its fall is an event for the Verilog model. It rises half a cycle
+* before the first reference edge rather than on it, so the search sees ready at 5 us.
 vref ref_src 0 pulse(0 {vddd} 1u 3n 3n 497n 1u)
 rref ref_src ref_a 1k
 cref ref_a 0 20f
-vreset reset_a 0 pwl(0 {vddd} 100n {vddd} 103n 0 1u 0 1.003u {vddd})
+vreset reset_a 0 pwl(0 {vddd} 100n {vddd} 103n 0 500n 0 503n {vddd})
 
-* Search logic in Icarus, transistor-run build (4 us settling and windows)
+* Search logic in Icarus, transistor-run build (4 us settling and windows, 10 us trials)
 * One threshold for both bridge levels: a level between them is unknown, and 0-x-1 is two edges.
 .model cal_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p
 .model cal_out dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} input_load=1f
@@ -61,7 +62,9 @@ clock lock_pin 0 5f
 set num_threads=1
 set xtrtol=7
 set filetype=binary
-tran 1n 146u 0 0.5n
+* The latest lock is at 98 us (ready seen at 6 us as at ss_cold, and a code-0 window), and the
+* post measures from lock for 6 us.
+tran 1n 106u 0 0.5n
 * analysis CPU seconds into the log, for the bench's CPU budget (totaltime prints nothing in batch)
 rusage time
 write whole.raw

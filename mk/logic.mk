@@ -7,14 +7,15 @@ LOGIC_TB := tests/logic/tb_namtick_cal.sv
 IVERILOG ?= iverilog
 VVP ?= vvp
 
-# transistor run: 32 us start wait, 4 us settling and 4 us windows
-LOGIC_RUN_PARAMS := START=32 SETTLE=4 WINDOW=4
+# transistor run: whole.sp's search sees ready at 5 us, so its first window opens at 16 us, 1 us after the loop settles
+LOGIC_RUN_PARAMS := START=7 SETTLE=4 WINDOW=4
 
 .PHONY: cosim logic-test logic-reset logic-ready logic-wake
 
 cosim: $(COSIM_BUILD)/namtick_cal_run.vvp $(COSIM_BUILD)/namtick_cal.vvp
 
-$(COSIM_BUILD)/namtick_cal_run.vvp: $(LOGIC_RTL)
+# The run builds also follow this file, which holds their parameters.
+$(COSIM_BUILD)/namtick_cal_run.vvp: $(LOGIC_RTL) mk/logic.mk
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s namtick_cal $(LOGIC_RUN_PARAMS:%=-Pnamtick_cal.%) -o $@ $<
 
@@ -22,9 +23,9 @@ $(COSIM_BUILD)/namtick_cal.vvp: $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s namtick_cal -o $@ $<
 
-$(LOGIC_BUILD)/tb_run.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+$(LOGIC_BUILD)/tb_run.vvp: $(LOGIC_RTL) $(LOGIC_TB) mk/logic.mk
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s tb_namtick_cal $(LOGIC_RUN_PARAMS:%=-Ptb_namtick_cal.%) -o $@ $^
+	$(IVERILOG) -g2012 -s tb_namtick_cal $(LOGIC_RUN_PARAMS:%=-Ptb_namtick_cal.%) -o $@ $(LOGIC_RTL) $(LOGIC_TB)
 
 $(LOGIC_BUILD)/tb_product.vvp: $(LOGIC_RTL) $(LOGIC_TB)
 	@mkdir -p $(@D)

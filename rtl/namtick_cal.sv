@@ -22,7 +22,6 @@ module namtick_cal #(
     // quantisation. The nearest code of a healthy range always meets it, and
     // a search pinned at either end of the range does not.
     parameter int TOLERANCE = (RATIO * WINDOW * 35 + 9999) / 10000 + 1,
-    parameter int STABLE = 1,
     // Start-up settles within 30 us and can pass 45 MHz on the way (ff_hot),
     // so it may last 1350 cycles. 2048 leaves half as much again.
     parameter int WAKE = 2048
@@ -40,8 +39,6 @@ module namtick_cal #(
     localparam int TIMER_BITS = $clog2(START + SETTLE + WINDOW + 1) + 1;
     localparam logic [COUNT_BITS-1:0] COUNT_TARGET = COUNT_BITS'(TARGET);
     localparam logic [6:0] CODE_START = 7'd64;
-    localparam int STABLE_BITS = $clog2(STABLE + 1);
-    localparam logic [STABLE_BITS-1:0] STABLE_DONE = STABLE_BITS'(STABLE);
     localparam int WAKE_BITS = $clog2(WAKE + 1);
     localparam logic [WAKE_BITS-1:0] WAKE_LAST = WAKE_BITS'(WAKE - 1);
 
@@ -62,11 +59,10 @@ module namtick_cal #(
     logic   searching;
     logic   window;
     logic   ack_meta, ack_sync, ack_last, ack_seen;
-    logic   en_meta, en_sync;
+    logic   en_meta, en_sync, en_return;
     logic [TIMER_BITS-1:0] timer;
     logic [COUNT_BITS-1:0] vco_count;
-    logic [COUNT_BITS-1:0] sample_meta, sample, sample_last;
-    logic [STABLE_BITS-1:0] stable_cycles;
+    logic [COUNT_BITS-1:0] sample_meta, sample;
     logic [2:0] bit_index;
     logic       extra;
     logic [6:0] kept;
@@ -102,16 +98,19 @@ module namtick_cal #(
     // same edge as the synchronised enable rises, so an acknowledged window
     // never reads the previous count. Both ends of the window see the same
     // synchroniser delay, so the count is f*T within one count (two if both
-    // ends go metastable). Only en_meta can see its input change when the
-    // clear lets go, and it is a synchroniser flop.
+    // ends go metastable). The enable goes back through one more flop, so it
+    // falls a VCO cycle after the counter's last step. Only en_meta can see
+    // its input change when the clear lets go, and it is a synchroniser flop.
     always_ff @(posedge vco_clk or negedge ready_reset_n) begin
         if (!ready_reset_n) begin
             en_meta   <= 1'b0;
             en_sync   <= 1'b0;
+            en_return <= 1'b0;
             vco_count <= '0;
         end else begin
-            en_meta <= window;
-            en_sync <= en_meta;
+            en_meta   <= window;
+            en_sync   <= en_meta;
+            en_return <= en_sync;
             if (en_meta && !en_sync)
                 vco_count <= '0;
             else if (en_sync && !(&vco_count))
@@ -120,29 +119,35 @@ module namtick_cal #(
     end
 
     // Crossings into the reference domain
-    // The count is sampled every cycle and used once the returned enable is
-    // low and the sample has held still for STABLE cycles. The counter has
-    // stopped before the returned enable can fall, so one cycle is enough and
-    // keeps each trial short. A window the VCO
-    // never acknowledged reads as zero rather than the previous count, and
-    // a VCO that stops inside a window stalls the search with lock low.
+    // The returned enable and the count are taken together on the falling
+    // edge of ref_clk and again on the rising edge, and the count is used
+    // once the returned enable reads low. From 8 MHz up the enable is back
+    // within 375 ns of the window's end, so the count is read two rising edges
+    // after it and a slower VCO only waits longer. Half a cycle at 1 MHz is
+    // ample time for the first flop to resolve. A window the VCO never
+    // acknowledged reads as zero, and a VCO that stops inside a window keeps
+    // the returned enable high and stalls the search with lock low.
+    always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            ack_meta    <= 1'b0;
+            sample_meta <= '0;
+        end else begin
+            ack_meta    <= en_return;
+            sample_meta <= vco_count;
+        end
+    end
+
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
-            ready_sync  <= 1'b0;
-            ack_meta    <= 1'b0;
-            ack_sync    <= 1'b0;
-            ack_last    <= 1'b0;
-            sample_meta <= '0;
-            sample      <= '0;
-            sample_last <= '0;
+            ready_sync <= 1'b0;
+            ack_sync   <= 1'b0;
+            ack_last   <= 1'b0;
+            sample     <= '0;
         end else begin
-            ready_sync  <= ready_meta;
-            ack_meta    <= en_sync;
-            ack_sync    <= ack_meta;
-            ack_last    <= ack_sync;
-            sample_meta <= vco_count;
-            sample      <= sample_meta;
-            sample_last <= sample;
+            ready_sync <= ready_meta;
+            ack_sync   <= ack_meta;
+            ack_last   <= ack_sync;
+            sample     <= sample_meta;
         end
     end
 
@@ -184,7 +189,6 @@ module namtick_cal #(
             timer         <= '0;
             window        <= 1'b0;
             ack_seen      <= 1'b0;
-            stable_cycles <= '0;
             bit_index     <= 3'd6;
             extra         <= 1'b0;
             kept          <= 7'd0;
@@ -241,10 +245,9 @@ module namtick_cal #(
                     if (ack_sync && !ack_last)
                         ack_seen <= 1'b1;
                     if (timer == TIMER_BITS'(WINDOW - 1)) begin
-                        timer         <= '0;
-                        window        <= 1'b0;
-                        stable_cycles <= '0;
-                        state         <= READING;
+                        timer  <= '0;
+                        window <= 1'b0;
+                        state  <= READING;
                     end else begin
                         timer <= timer + 1'b1;
                     end
@@ -253,12 +256,8 @@ module namtick_cal #(
                 READING: begin
                     if (ack_sync && !ack_last)
                         ack_seen <= 1'b1;
-                    if (sample != sample_last || ack_sync)
-                        stable_cycles <= '0;
-                    else if (stable_cycles != STABLE_DONE)
-                        stable_cycles <= stable_cycles + 1'b1;
 
-                    if (stable_cycles == STABLE_DONE) begin
+                    if (!ack_sync) begin
                         if (extra) begin
                             // code 0 after every trial was dropped
                             count_kept <= measured;

@@ -1,5 +1,6 @@
 """namtick_cal in ngspice through d_cosim, against a behavioural VCO."""
 
+import math
 import re
 import shutil
 import subprocess
@@ -13,7 +14,25 @@ from namtick.measure import crossings, read_raw
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "cosim_cal.sp"
 IMAGE = ROOT / "build" / "cosim" / "namtick_cal_run.vvp"
+MAKEFILE = ROOT / "mk" / "logic.mk"
 VDDD = 1.8
+# the count is read back two reference cycles after the window, with the VCO at 8 MHz or more
+READBACK = 2
+# reference edges at whole microseconds
+REF_PERIOD = 1e-6
+
+
+def run_params():
+    line = re.search(r"^LOGIC_RUN_PARAMS := (.*)$", MAKEFILE.read_text(), flags=re.MULTILINE)
+    assert line, "no LOGIC_RUN_PARAMS in mk/logic.mk"
+    return {key: int(value) for key, value in (item.split("=") for item in line.group(1).split())}
+
+
+def ready_seen():
+    """Reference edge at which the search first sees ready, two edges after it is sampled."""
+    found = re.search(r"^\.param t_ready=([0-9.]+)u$", DECK.read_text(), flags=re.MULTILINE)
+    assert found, "no t_ready in the deck"
+    return (math.floor(float(found.group(1))) + 3) * REF_PERIOD
 
 
 @pytest.fixture(scope="module")
@@ -60,9 +79,6 @@ def test_search_locks(tmp_path, image, position, expected, steps_back):
     assert len(crossings(time, plot["lock"], VDDD / 2, edge="falling")) == 0
     assert time[-1] - rises[0] > 5e-6
 
-    # START 32 us after ready at 6 us, then at least seven trials of 4 + 4 us
-    assert rises[0] > 6e-6 + 32e-6 + 7 * 8e-6
-
     after = np.nonzero(time > rises[0] + 1e-6)[0]
     codes = {code_at(plot, index) for index in after}
     assert codes == {expected}
@@ -72,10 +88,22 @@ def test_search_locks(tmp_path, image, position, expected, steps_back):
         level = plot[f"code{bit}"][after]
         assert np.all((level < 0.05) | (level > VDDD - 0.05))
 
-    # lock follows the final choice by the run build's 4 us of settling
+    # every trial takes SETTLE + WINDOW + READBACK reference cycles, and every decision but
+    # the last moves the code to the next trial; code 0 adds one more window
+    params = run_params()
+    trial = (params["SETTLE"] + params["WINDOW"] + READBACK) * REF_PERIOD
+    windows = 8 if expected == 0 else 7
+    first = ready_seen() + params["START"] * REF_PERIOD
+    decisions = first + trial * np.arange(1, windows + 1)
     codes = np.array([code_at(plot, index) for index in range(len(time))])
     changes = time[1:][codes[1:] != codes[:-1]]
-    gap = rises[0] - changes[changes < rises[0]][-1]
-    assert gap > 3.9e-6, f"lock rose {1e6 * gap:.2f} us after the last code change"
+    changes = changes[(changes > first) & (changes < rises[0])]
+    assert len(changes) == windows - 1 + steps_back, 1e6 * changes
+    assert np.all(np.abs(changes[:windows - 1] - decisions[:-1]) < 0.05e-6), 1e6 * changes
+
+    # the final choice takes one cycle, then lock waits the run build's settling
+    final = decisions[-1] + REF_PERIOD
+    lock_expected = final + params["SETTLE"] * REF_PERIOD
+    assert abs(rises[0] - lock_expected) < 0.05e-6, f"lock rose at {1e6 * rises[0]:.3f} us"
     if steps_back:
-        assert gap < 4.1e-6, f"lock rose {1e6 * gap:.2f} us after the final choice"
+        assert abs(changes[-1] - final) < 0.05e-6, f"final choice at {1e6 * changes[-1]:.3f} us"

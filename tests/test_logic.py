@@ -10,9 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "namtick_cal.sv"
 BENCH = ROOT / "tests" / "logic" / "tb_namtick_cal.sv"
+MAKEFILE = ROOT / "mk" / "logic.mk"
 
 BUILDS = {
-    "run": {"START": 32, "SETTLE": 4, "WINDOW": 4},
+    "run": {"START": 7, "SETTLE": 4, "WINDOW": 4},
     "product": {"START": 1024, "SETTLE": 16, "WINDOW": 64},
 }
 
@@ -114,6 +115,15 @@ def test_every_case(tmp_path, name):
         assert any(line.startswith(f"PASS: {case}") for line in passed), case
 
 
+def test_run_build_matches_make():
+    # the Icarus run build must be the one that the d_cosim benches load
+    text = MAKEFILE.read_text()
+    line = re.search(r"^LOGIC_RUN_PARAMS := (.*)$", text, flags=re.MULTILINE)
+    assert line, "no LOGIC_RUN_PARAMS in mk/logic.mk"
+    params = dict(item.split("=") for item in line.group(1).split())
+    assert {key: int(value) for key, value in params.items()} == BUILDS["run"]
+
+
 def test_reset_alone(tmp_path):
     summary, passed, failed = run(build(tmp_path, BUILDS["run"]), "+cases=reset")
     assert not failed, "\n".join(failed)
@@ -137,7 +147,7 @@ def test_short_start_misses_slow_loop(tmp_path):
 
 def test_short_start_misses_drifting_count(tmp_path):
     # The product's search with the transistor run's START counts on the ramp.
-    params = dict(BUILDS["product"], START=32)
+    params = dict(BUILDS["product"], START=BUILDS["run"]["START"])
     summary, passed, failed = run(build(tmp_path, params))
     assert "drifting count" in failed_cases(failed)
 

@@ -2,11 +2,13 @@ namtick_cal in d_cosim against a behavioural VCO
 
 * Logic test only: the VCO is an XSPICE oscillator whose frequency is a
 * linear function of the code, 12% of 16 MHz per code, so that a 4 us window
-* decides the nearer code. 16.000 MHz lies at code {position}.
+* decides the nearer code. 16.000 MHz lies at code {position}. It is held
+* between 8 and 32 MHz, the range of the real VCO.
 
 .param vddd=1.8
 .param position=40.9
-.param t_ready=6u
+* ready rises between reference edges, so the search sees it at 8 us
+.param t_ready=5.5u
 
 Vvddd vddd 0 {vddd}
 
@@ -15,8 +17,8 @@ Vref ref_src 0 PULSE(0 {vddd} 1u 3n 3n 497n 1u)
 Rref ref_src ref_a 1k
 Cref ref_a 0 20f
 * reset_n starts high so that its fall is an event in the Verilog model, which
-* misses a level that is low from time zero.
-Vreset reset_a 0 PWL(0 {vddd} 100n {vddd} 103n 0 2u 0 2.003u {vddd})
+* misses a level that is low from time zero. It rises between reference edges.
+Vreset reset_a 0 PWL(0 {vddd} 100n {vddd} 103n 0 1.5u 0 1.503u {vddd})
 Vready ready_a 0 PWL(0 0 {t_ready} 0 {t_ready+3n} {vddd})
 
 * Logic
@@ -50,7 +52,7 @@ C0 code0 0 20f
 * Behavioural VCO, frequency in MHz on vco_mhz
 Bcode code_value 0 V = (64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3)
 + + 4*v(code2) + 2*v(code1) + v(code0)) / {vddd}
-Bfreq vco_mhz 0 V = max(2, min(60, 16 * (1 + 0.12 * ({position} - v(code_value)))))
+Bfreq vco_mhz 0 V = max(8, min(32, 16 * (1 + 0.12 * ({position} - v(code_value)))))
 .model vco d_osc cntl_array=[0 1 100] freq_array=[1e6 1e6 100e6] duty_cycle=0.5 init_phase=0
 + rise_delay=10p fall_delay=10p
 Avco vco_mhz vco_d_raw vco
@@ -58,7 +60,7 @@ Avco_out [vco_d_raw] [vco_a] cal_out
 
 .control
 set num_threads=1
-tran 2n 200u
+tran 2n 108u
 write cosim_cal.raw v(lock) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vco_a) v(ref_a) v(code_value)
 .endc
 .end

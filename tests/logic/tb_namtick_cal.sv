@@ -16,6 +16,9 @@ module tb_namtick_cal #(
     localparam real F_STOPPED = 1.0e4;
     localparam real TARGET_COUNT = 16.0 * WINDOW;
 
+    // On the transistor bench's 2 us ramp the loop has settled about 13 us after ready.
+    localparam real SLOW_START_TIME = 13.0e3;
+
     // Start-up at wake runs the ring at its ff_hot peak until it has settled.
     localparam real F_STARTUP = 45.0e6;
     localparam real STARTUP_TIME = 30.0e3;
@@ -231,6 +234,7 @@ module tb_namtick_cal #(
         vco_on = 1'b1;
         ramping = 1'b1;
         ramp_start = $realtime;
+        ramp_time = SLOW_START_TIME;
         #(search_time);
         check(code === 7'(expected), $sformatf("slow start: code %0d, expected %0d", code, expected));
     endtask
