@@ -22,9 +22,10 @@ module namtick_cal #(
     // quantisation. The nearest code of a healthy range always meets it, and
     // a search pinned at either end of the range does not.
     parameter int TOLERANCE = (RATIO * WINDOW * 35 + 9999) / 10000 + 1,
-    // Start-up settles within 30 us and can pass 45 MHz on the way (ff_hot),
-    // so it may last 1350 cycles. 2048 leaves half as much again.
-    parameter int WAKE = 2048
+    // The wake ramp of vdda lasts at most 20 us and ready rises no lower than
+    // half way up it. The rest of the ramp and 20 us of settling at up to
+    // 17 MHz take at most 510 cycles, so 1024 leaves as much again.
+    parameter int WAKE = 1024
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,

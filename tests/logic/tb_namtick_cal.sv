@@ -8,7 +8,7 @@ module tb_namtick_cal #(
     parameter int START = 1024,
     parameter int SETTLE = 16,
     parameter int WINDOW = 64,
-    parameter int WAKE = 2048
+    parameter int WAKE = 1024
 );
 
     localparam real F_TARGET = 16.0e6;
@@ -19,9 +19,12 @@ module tb_namtick_cal #(
     // On the transistor bench's 2 us ramp the loop has settled about 13 us after ready.
     localparam real SLOW_START_TIME = 13.0e3;
 
-    // Start-up at wake runs the ring at its ff_hot peak until it has settled.
-    localparam real F_STARTUP = 45.0e6;
-    localparam real STARTUP_TIME = 30.0e3;
+    // Wake on the longest allowed ramp: ready rises at 1.0 V on the way to 1.95 V, and the clock
+    // runs up to 17 MHz for 20 us of settling after the ramp.
+    localparam real WAKE_RAMP = 20.0e3;
+    localparam real WAKE_READY_SHARE = 1.0 / 1.95;
+    localparam real WAKE_SETTLE = 20.0e3;
+    localparam real F_SETTLING = 17.0e6;
 
     // On a 1 ms ramp to 1.95 V, ready rises at 1.0 V with 487 us of ramp
     // left, and the clock runs about 1% fast until the ramp ends.
@@ -65,7 +68,7 @@ module tb_namtick_cal #(
     bit   ramping = 1'b0;
     real  ramp_start = 0.0;
     real  ramp_time = 20.0e3;
-    real  startup_end = 0.0;
+    real  settle_end = 0.0;
     real  drift_end = 0.0;
 
     function automatic real freq_of_code(input real position, input int value);
@@ -81,8 +84,8 @@ module tb_namtick_cal #(
         if (!vco_on || $isunknown(code))
             return 0.0;
         f = freq_of_code(target_position, code);
-        if ($realtime < startup_end)
-            f = F_STARTUP;
+        if ($realtime < settle_end)
+            f = F_SETTLING;
         else if ($realtime < drift_end)
             f = f * DRIFT;
         if (ramping) begin
@@ -182,7 +185,7 @@ module tb_namtick_cal #(
         ready = 1'b0;
         vco_on = 1'b0;
         ramping = 1'b0;
-        startup_end = 0.0;
+        settle_end = 0.0;
         drift_end = 0.0;
         #1000 reset_n = 1'b0;
         #2000 reset_n = 1'b1;
@@ -482,24 +485,31 @@ module tb_namtick_cal #(
     endtask
 
     task automatic wake(input string name);
-        real woke;
+        real woke, ramp_end;
+        ramping = 1'b1;
+        ramp_start = $realtime;
+        ramp_time = WAKE_RAMP;
+        ramp_end = ramp_start + WAKE_RAMP;
+        settle_end = ramp_end + WAKE_SETTLE;
+        vco_on = 1'b1;
+        #(WAKE_READY_SHARE * WAKE_RAMP);
+
         woke = $realtime;
-        startup_end = woke + STARTUP_TIME;
         wake_cycles = 0;
         counting_wake = 1'b1;
         lock_time = 0.0;
-        vco_on = 1'b1;
         ready = 1'b1;
         while (lock !== 1'b1 && $realtime - woke < 4.0 * WAKE / F_TARGET * 1.0e9)
             #100;
         counting_wake = 1'b0;
+        ramping = 1'b0;
         check(lock === 1'b1 && wake_cycles == WAKE,
               $sformatf("%s: lock rose after %0d VCO cycles from ready, %0d expected",
                         name, wake_cycles, WAKE));
         if (lock_time > woke)
-            check(lock_time - woke > STARTUP_TIME,
-                  $sformatf("%s: lock low through start-up, rose %.1f us after ready",
-                            name, (lock_time - woke) / 1.0e3));
+            check(lock_time - ramp_end >= WAKE_SETTLE,
+                  $sformatf("%s: lock low through start-up, rose %.1f us after ready and %.1f us after the ramp",
+                            name, (lock_time - woke) / 1.0e3, (lock_time - ramp_end) / 1.0e3));
         else
             check(1'b0, $sformatf("%s: lock low through start-up, but lock never rose", name));
     endtask

@@ -33,7 +33,7 @@ V_REF string. After reset a successive-approximation search sets the 7-bit code 
 | reset_n | input | vddd | power-on reset, starts one search, which waits for ready |
 | trim[2:0] | input | vdda | static tap of the V_REF string |
 | clk_out | output | vdda | 16 MHz clock, 100 fF load |
-| lock | output | vddd | high SETTLE reference cycles after the search has frozen a code whose count lies within tolerance; low while ready is low, and high again at wake after 2048 clk_out cycles |
+| lock | output | vddd | high SETTLE reference cycles after the search has frozen a code whose count lies within tolerance; low while ready is low, and high again at wake after 1024 clk_out cycles |
 | code[6:0] | output | vddd | frozen frequency code, held while vddd is up |
 
 The search starts only once the bias has raised ready, which crosses into vddd through an
@@ -42,7 +42,8 @@ vdda is up. The product's search then waits 1024 reference cycles, so a slow sup
 ended before the first trial. If ready falls during the search, the window closes, the code
 returns to 64 and the search starts over once ready is back, so a brown-out with the reference
 present costs only time. A wake from sleep starts no search: the code is kept, and lock rises
-again once clk_out has run 2048 cycles after ready.
+again once clk_out has run 1024 cycles after ready. The wake ramp of vdda must last at most
+20 us, so that the count outlasts the rest of the ramp and the loop's settling.
 
 At power-up the loop starts from two presets. vc comes from a replica of the VCO's V-to-I, which
 puts the VCO below its lock frequency at every corner, and the hold node V_A of the converter from
