@@ -578,9 +578,46 @@ search's own lock does not wait for this count, and no search starts at wake.
 **A slow supply ramp skewed the first trials.** On the 1 ms ramp, ready rises at 1.0 to 1.24 V,
 and the clock runs about 1% fast until the ramp ends. A count taken then could keep bit 6 wrongly.
 The product now waits 1024 reference cycles after ready. We did not use a repeated count,
-because two counts on the same ramp read the same error. The transistor run keeps START = 32 on
-its 2 us ramp.
+because two counts on the same ramp read the same error. The transistor run waits much less on
+its 2 us ramp (see the note on the trial length below).
 
 **Each trial took 15 reference cycles.** The count was read after three stable samples. The
 counter has stopped before the returned enable can fall, so one stable sample is enough, and a
 trial now takes 13 cycles.
+
+**The search ignored ready once it had started.** If vdda collapsed inside a window, the count
+read low, the bit was dropped and the search ended some 10% off with lock low, and nothing
+started it again. In every state of the search, ready falling now closes the window, returns
+the code to 64, clears the kept bits, the bit index, the code-0 trial and the counts, and waits
+for ready again. ready clears the first flop of its synchroniser and the VCO domain at once, so
+a drop is not lost while the reference is absent, and the search itself still sees only the
+second flop. When the reference comes back after ready, the search takes one step on its old
+state before it sees the drop. That step can close the cut window but cannot read it, because
+its returned enable is still high. The testbench drops ready inside a window with the reference
+present and with it stopped, and a planted bug that lets a window run on fails both cases.
+
+**Each trial still took 13 reference cycles.** The returned enable and the count each crossed
+on two rising-edge flops, and the count was used one stable sample later, five cycles after the
+window. The enable now goes back through one more VCO flop than the counter sees, so it falls a
+VCO cycle after the count's last step, and both cross on the falling edge of the reference and
+then the rising edge. A low enable then means a count that has stopped, and no stability check
+is needed. From 8 MHz up the count is read two cycles after the window, so a transistor-run
+trial takes 10 cycles, with settling and window unchanged at 4 us each. The first window of
+the whole bench still has to wait for the loop, which settles about 13 us after the 2 us ramp,
+so START is now 7 and that window opens at 16 us. The latest lock is then at 98 us, and the
+bench ends at 106 us instead of 146. The testbench's slow start now reaches full speed 13 us
+after ready instead of 20 us, which matches that settling.
+
+**reset_n and ready rose on a reference edge.** reset_n in the whole bench, and reset_n and
+ready in the d_cosim deck, rose about 20 ps before a reference edge (the reference's RC), so when
+the search saw them rested on the order of two events. They now rise between reference edges. The whole bench keeps its
+timeline (ready seen at 5 us), and the d_cosim test checks the lock time and every trial change
+against the run build's parameters.
+
+**The wake count was sized for a 45 MHz start-up.** WAKE was 2048 clk_out cycles, which held lock
+low about 100 us after the clock had settled once the presets removed the overshoot. The wake
+ramp of vdda is now bounded at 20 us, and ready rises at 1.0 V at the earliest, about half way
+up. The rest of the ramp and 20 us of settling at up to 17 MHz take about 510 cycles, so WAKE
+is now 1024. The testbench's wake case ramps the clock from slow up to 17 MHz over the 20 us,
+raises ready at 1.0 V of 1.95 V and keeps 17 MHz for 20 us after the ramp. In the run build
+lock rose 1024 cycles after ready, 54.7 us after the end of the ramp (Icarus, behavioural VCO).

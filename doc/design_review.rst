@@ -27,7 +27,8 @@ First review
    * - Nothing separated oscillator start-up from the first trial, so at ff_hot the code-64
        window counted a loop that was still starting.
      - high
-     - START wait of 32 reference cycles before the first trial.
+     - START wait before the first trial (7 reference cycles after ready in the transistor
+       run, 1024 in the product).
      - Logic testbench case with a slowly starting VCO; ``function`` at every corner
    * - From vc at a rail the ring stalls, C_H charges far above its lock voltage and the
        integrator winds up.
@@ -157,7 +158,7 @@ design does about it now.
      - Testbench case "drifting count"
    * - lock stayed high through sleep and wake.
      - medium
-     - lock falls with ready and rises at wake after 2048 clk_out cycles; the code is kept.
+     - lock falls with ready and rises at wake after 1024 clk_out cycles; the code is kept.
      - Row ``lock_waits_for_wake`` (testbench case "sleep and wake")
    * - The ready pull-down sank 7.0 uA from the ready buffer whenever the oscillator ran.
      - low
@@ -197,9 +198,10 @@ names what covers it now, or says that it was not run.
    * - The first trial is timed from ready, not from release, so a window may count the preset
        VCO.
      - high
-     - The transistor run waits 32 us after ready and the product 1024 us. At ss_cold release
-       comes 5.6 us after ready and the loop settles about 12 us after ready, inside the wait.
-       No check asserts that a window opens only after release.
+     - The transistor run's first window opens 16 us into the whole bench (START of 7 reference
+       cycles and 4 of settling after ready is seen) and the product's about 1040 us after
+       ready. At ss_cold release comes 5.6 us after ready and the loop settles about 12 us after
+       ready, before that window. No check asserts that a window opens only after release.
      - ``startup`` at every corner; ``whole`` at every corner
    * - A slow or stalling supply ramp releases the loop below 1.5 V and the search freezes a
        wrong code.
