@@ -4,12 +4,11 @@
 // the code, waits SETTLE reference cycles and keeps its bit when the VCO
 // counts more than RATIO*WINDOW cycles in WINDOW reference cycles, and the
 // search freezes whichever of c and c+1 counted nearer, raising lock SETTLE
-// cycles later. The first trial waits START cycles after ready, because the
-// clock runs about 1% fast while the supply ramps, and we wait out the ramp
-// rather than repeat counts, since two counts on one ramp read the same error.
-// ready falling at any point of the search starts it over from code 64. Once
-// the code is frozen, lock falls with ready in sleep and rises at wake after
-// WAKE VCO cycles, and no search runs at wake.
+// cycles later. The first trial waits START cycles after ready so that the
+// supply ramp has ended (two counts on one ramp would read the same error),
+// and ready falling during the search starts it over from code 64. Once the
+// code is frozen, lock falls with ready and rises at wake after WAKE VCO
+// cycles, with no new search.
 
 module namtick_cal #(
     // ready rises at 1.0 V or more, so 1024 us outlasts the rest of a 1 ms
