@@ -606,7 +606,11 @@ trial takes 10 cycles, with settling and window unchanged at 4 us each. The firs
 the whole bench still has to wait for the loop, which settles about 13 us after the 2 us ramp,
 so START is now 7 and that window opens at 16 us. The latest lock is then at 98 us, and the
 bench ends at 106 us instead of 146. The testbench's slow start now reaches full speed 13 us
-after ready instead of 20 us, which matches that settling.
+after ready instead of 20 us, which matches that settling. The whole bench at tt (commit
+d19898a, schematic transistors with the extracted converter) changed code every 10 us from
+22 us, locked at 87.0 us on code 51 at 16.1086 MHz (0.68%) and took 30.2 CPU minutes, still
+above the budget of 25. Code 52 ran at 15.996 MHz in its window, nearer the target, but one
+count of a 4 us window is 1.6%, so the transistor run cannot tell the two codes apart.
 
 **reset_n and ready rose on a reference edge.** reset_n in the whole bench, and reset_n and
 ready in the d_cosim deck, rose about 20 ps before a reference edge (the reference's RC), so when
