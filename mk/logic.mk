@@ -7,14 +7,15 @@ LOGIC_TB := tests/logic/tb_namtick_cal.sv
 IVERILOG ?= iverilog
 VVP ?= vvp
 
-# transistor run: 32 us start wait, 4 us settling and 4 us windows
-LOGIC_RUN_PARAMS := START=32 SETTLE=4 WINDOW=4
+# transistor run: whole.sp's search sees ready at 5 us, so its first window opens at 16 us, 1 us after the loop settles
+LOGIC_RUN_PARAMS := START=7 SETTLE=4 WINDOW=4
 
 .PHONY: cosim logic-test logic-reset logic-ready logic-wake
 
 cosim: $(COSIM_BUILD)/namtick_cal_run.vvp $(COSIM_BUILD)/namtick_cal.vvp
 
-$(COSIM_BUILD)/namtick_cal_run.vvp: $(LOGIC_RTL)
+# The run builds also follow this file, which holds their parameters.
+$(COSIM_BUILD)/namtick_cal_run.vvp: $(LOGIC_RTL) mk/logic.mk
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s namtick_cal $(LOGIC_RUN_PARAMS:%=-Pnamtick_cal.%) -o $@ $<
 
@@ -22,9 +23,9 @@ $(COSIM_BUILD)/namtick_cal.vvp: $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s namtick_cal -o $@ $<
 
-$(LOGIC_BUILD)/tb_run.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+$(LOGIC_BUILD)/tb_run.vvp: $(LOGIC_RTL) $(LOGIC_TB) mk/logic.mk
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s tb_namtick_cal $(LOGIC_RUN_PARAMS:%=-Ptb_namtick_cal.%) -o $@ $^
+	$(IVERILOG) -g2012 -s tb_namtick_cal $(LOGIC_RUN_PARAMS:%=-Ptb_namtick_cal.%) -o $@ $(LOGIC_RTL) $(LOGIC_TB)
 
 $(LOGIC_BUILD)/tb_product.vvp: $(LOGIC_RTL) $(LOGIC_TB)
 	@mkdir -p $(@D)
@@ -39,11 +40,14 @@ logic-reset: $(LOGIC_BUILD)/tb_run.vvp
 	grep -E '^unknown_outputs = [0-9]+$$' $(LOGIC_BUILD)/reset.log
 	grep -qx 'failures = 0' $(LOGIC_BUILD)/reset.log
 
-# Prints the failures of the late ready case, a search released long before vdda is up.
+# Prints the failures of late ready (a search released long before vdda is up) and of ready
+# dropping inside a window, with and without the reference.
 logic-ready: $(LOGIC_BUILD)/tb_run.vvp
 	$(VVP) -n $< +cases=ready > $(LOGIC_BUILD)/ready.log
 	grep -E '^failures = [0-9]+$$' $(LOGIC_BUILD)/ready.log
 	grep -qE '^(PASS|FAIL): late ready: no trial before ready$$' $(LOGIC_BUILD)/ready.log
+	grep -qE '^(PASS|FAIL): brown-out: search again from code' $(LOGIC_BUILD)/ready.log
+	grep -qE '^(PASS|FAIL): brown-out without reference: search again from code' $(LOGIC_BUILD)/ready.log
 
 # Prints the failures of sleep and wake: lock low from ready's fall until the wake count, code kept.
 logic-wake: $(LOGIC_BUILD)/tb_run.vvp

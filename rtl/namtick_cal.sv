@@ -4,11 +4,11 @@
 // the code, waits SETTLE reference cycles and keeps its bit when the VCO
 // counts more than RATIO*WINDOW cycles in WINDOW reference cycles, and the
 // search freezes whichever of c and c+1 counted nearer, raising lock SETTLE
-// cycles later. The first trial waits START cycles after ready, because the
-// clock runs about 1% fast while the supply ramps, and we wait out the ramp
-// rather than repeat counts, since two counts on one ramp read the same error.
-// lock falls with ready in sleep and rises at wake after WAKE VCO cycles, and
-// only reset_n starts a search.
+// cycles later. The first trial waits START cycles after ready so that the
+// supply ramp has ended (two counts on one ramp would read the same error),
+// and ready falling during the search starts it over from code 64. Once the
+// code is frozen, lock falls with ready and rises at wake after WAKE VCO
+// cycles, with no new search.
 
 module namtick_cal #(
     // ready rises at 1.0 V or more, so 1024 us outlasts the rest of a 1 ms
@@ -21,10 +21,10 @@ module namtick_cal #(
     // quantisation. The nearest code of a healthy range always meets it, and
     // a search pinned at either end of the range does not.
     parameter int TOLERANCE = (RATIO * WINDOW * 35 + 9999) / 10000 + 1,
-    parameter int STABLE = 1,
-    // Start-up settles within 30 us and can pass 45 MHz on the way (ff_hot),
-    // so it may last 1350 cycles. 2048 leaves half as much again.
-    parameter int WAKE = 2048
+    // The wake ramp of vdda lasts at most 20 us and ready rises no lower than
+    // half way up it. The rest of the ramp and 20 us of settling at up to
+    // 17 MHz take at most 510 cycles, so 1024 leaves as much again.
+    parameter int WAKE = 1024
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,
@@ -39,8 +39,6 @@ module namtick_cal #(
     localparam int TIMER_BITS = $clog2(START + SETTLE + WINDOW + 1) + 1;
     localparam logic [COUNT_BITS-1:0] COUNT_TARGET = COUNT_BITS'(TARGET);
     localparam logic [6:0] CODE_START = 7'd64;
-    localparam int STABLE_BITS = $clog2(STABLE + 1);
-    localparam logic [STABLE_BITS-1:0] STABLE_DONE = STABLE_BITS'(STABLE);
     localparam int WAKE_BITS = $clog2(WAKE + 1);
     localparam logic [WAKE_BITS-1:0] WAKE_LAST = WAKE_BITS'(WAKE - 1);
 
@@ -57,14 +55,14 @@ module namtick_cal #(
 
     state_t state;
     logic   rst_meta, rst_ref_n;
-    logic   ready_meta, ready_sync;
+    logic   ready_clear_n, ready_meta, ready_sync;
+    logic   searching;
     logic   window;
     logic   ack_meta, ack_sync, ack_last, ack_seen;
-    logic   en_meta, en_sync;
+    logic   en_meta, en_sync, en_return;
     logic [TIMER_BITS-1:0] timer;
     logic [COUNT_BITS-1:0] vco_count;
-    logic [COUNT_BITS-1:0] sample_meta, sample, sample_last;
-    logic [STABLE_BITS-1:0] stable_cycles;
+    logic [COUNT_BITS-1:0] sample_meta, sample;
     logic [2:0] bit_index;
     logic       extra;
     logic [6:0] kept;
@@ -73,7 +71,7 @@ module namtick_cal #(
     logic       chosen_in_tolerance, in_tolerance;
     logic       settled;
     logic       first_wake;
-    logic       wake_reset_n;
+    logic       ready_reset_n;
     logic [WAKE_BITS-1:0] wake_count;
     logic       awake;
 
@@ -90,22 +88,29 @@ module namtick_cal #(
         end
     end
 
+    // Power-down clear
+    // ready clears the VCO domain and the wake flags asynchronously, because
+    // vco_clk stops with vdda and ref_clk is absent after power-on.
+    assign ready_reset_n = reset_n & ready;
+
     // VCO counter
     // The window enable crosses on two flops and the counter clears on the
     // same edge as the synchronised enable rises, so an acknowledged window
     // never reads the previous count. Both ends of the window see the same
     // synchroniser delay, so the count is f*T within one count (two if both
-    // ends go metastable). Every flop here resets to the value its input
-    // holds while the window is closed, so reset_n needs no synchroniser in
-    // this domain.
-    always_ff @(posedge vco_clk or negedge reset_n) begin
-        if (!reset_n) begin
+    // ends go metastable). The enable goes back through one more flop, so it
+    // falls a VCO cycle after the counter's last step. Only en_meta can see
+    // its input change when the clear lets go, and it is a synchroniser flop.
+    always_ff @(posedge vco_clk or negedge ready_reset_n) begin
+        if (!ready_reset_n) begin
             en_meta   <= 1'b0;
             en_sync   <= 1'b0;
+            en_return <= 1'b0;
             vco_count <= '0;
         end else begin
-            en_meta <= window;
-            en_sync <= en_meta;
+            en_meta   <= window;
+            en_sync   <= en_meta;
+            en_return <= en_sync;
             if (en_meta && !en_sync)
                 vco_count <= '0;
             else if (en_sync && !(&vco_count))
@@ -114,32 +119,47 @@ module namtick_cal #(
     end
 
     // Crossings into the reference domain
-    // The count is sampled every cycle and used once the returned enable is
-    // low and the sample has held still for STABLE cycles. The counter has
-    // stopped before the returned enable can fall, so one cycle is enough and
-    // keeps each trial short. A window the VCO
-    // never acknowledged reads as zero rather than the previous count, and
-    // a VCO that stops inside a window stalls the search with lock low.
+    // The returned enable and the count are taken together on the falling
+    // edge of ref_clk and again on the rising edge, and the count is used
+    // once the returned enable reads low. From 8 MHz up the enable is back
+    // within 375 ns of the window's end, so the count is read two rising edges
+    // after it and a slower VCO only waits longer. Half a cycle at 1 MHz is
+    // ample time for the first flop to resolve. A window the VCO never
+    // acknowledged reads as zero, and a VCO that stops inside a window keeps
+    // the returned enable high and stalls the search with lock low.
+    always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            ack_meta    <= 1'b0;
+            sample_meta <= '0;
+        end else begin
+            ack_meta    <= en_return;
+            sample_meta <= vco_count;
+        end
+    end
+
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
-            ready_meta  <= 1'b0;
-            ready_sync  <= 1'b0;
-            ack_meta    <= 1'b0;
-            ack_sync    <= 1'b0;
-            ack_last    <= 1'b0;
-            sample_meta <= '0;
-            sample      <= '0;
-            sample_last <= '0;
+            ready_sync <= 1'b0;
+            ack_sync   <= 1'b0;
+            ack_last   <= 1'b0;
+            sample     <= '0;
         end else begin
-            ready_meta  <= ready;
-            ready_sync  <= ready_meta;
-            ack_meta    <= en_sync;
-            ack_sync    <= ack_meta;
-            ack_last    <= ack_sync;
-            sample_meta <= vco_count;
-            sample      <= sample_meta;
-            sample_last <= sample;
+            ready_sync <= ready_meta;
+            ack_sync   <= ack_meta;
+            ack_last   <= ack_sync;
+            sample     <= sample_meta;
         end
+    end
+
+    // ready clears its first flop at once, so a drop is not lost while the
+    // reference is absent, and the search still sees only the second flop.
+    assign ready_clear_n = rst_ref_n & ready;
+
+    always_ff @(posedge ref_clk or negedge ready_clear_n) begin
+        if (!ready_clear_n)
+            ready_meta <= 1'b0;
+        else
+            ready_meta <= ready;
     end
 
     // Trial and final choice
@@ -152,6 +172,7 @@ module namtick_cal #(
     assign measured = ack_seen ? sample : '0;
     assign keep_bit = measured > COUNT_TARGET;
     assign settled = state == FINAL && timer == TIMER_BITS'(SETTLE - 1);
+    assign searching = state != WAIT_READY && state != DONE;
 
     function automatic logic [COUNT_BITS:0] distance(input logic [COUNT_BITS-1:0] count);
         return (count > COUNT_TARGET) ? {1'b0, count - COUNT_TARGET}
@@ -168,7 +189,6 @@ module namtick_cal #(
             timer         <= '0;
             window        <= 1'b0;
             ack_seen      <= 1'b0;
-            stable_cycles <= '0;
             bit_index     <= 3'd6;
             extra         <= 1'b0;
             kept          <= 7'd0;
@@ -178,6 +198,20 @@ module namtick_cal #(
             code          <= CODE_START;
             chosen_in_tolerance <= 1'b0;
             in_tolerance  <= 1'b0;
+        end else if (searching && !ready_sync) begin
+            // brown-out: start over once ready is back
+            state         <= WAIT_READY;
+            timer         <= '0;
+            window        <= 1'b0;
+            ack_seen      <= 1'b0;
+            bit_index     <= 3'd6;
+            extra         <= 1'b0;
+            kept          <= 7'd0;
+            have_dropped  <= 1'b0;
+            count_kept    <= '0;
+            count_dropped <= '0;
+            code          <= CODE_START;
+            chosen_in_tolerance <= 1'b0;
         end else begin
             case (state)
                 WAIT_READY: begin
@@ -186,11 +220,8 @@ module namtick_cal #(
                         state <= START_WAIT;
                 end
 
-                // A ready flag that drops during the wait starts it over.
                 START_WAIT: begin
-                    if (!ready_sync) begin
-                        state <= WAIT_READY;
-                    end else if (timer == TIMER_BITS'(START - 1)) begin
+                    if (timer == TIMER_BITS'(START - 1)) begin
                         timer <= '0;
                         code  <= trial;
                         state <= SETTLING;
@@ -214,10 +245,9 @@ module namtick_cal #(
                     if (ack_sync && !ack_last)
                         ack_seen <= 1'b1;
                     if (timer == TIMER_BITS'(WINDOW - 1)) begin
-                        timer         <= '0;
-                        window        <= 1'b0;
-                        stable_cycles <= '0;
-                        state         <= READING;
+                        timer  <= '0;
+                        window <= 1'b0;
+                        state  <= READING;
                     end else begin
                         timer <= timer + 1'b1;
                     end
@@ -226,12 +256,8 @@ module namtick_cal #(
                 READING: begin
                     if (ack_sync && !ack_last)
                         ack_seen <= 1'b1;
-                    if (sample != sample_last || ack_sync)
-                        stable_cycles <= '0;
-                    else if (stable_cycles != STABLE_DONE)
-                        stable_cycles <= stable_cycles + 1'b1;
 
-                    if (stable_cycles == STABLE_DONE) begin
+                    if (!ack_sync) begin
                         if (extra) begin
                             // code 0 after every trial was dropped
                             count_kept <= measured;
@@ -293,23 +319,19 @@ module namtick_cal #(
     end
 
     // Lock through sleep and wake
-    // ready clears these flags asynchronously, because vco_clk stops with vdda
-    // and ref_clk is absent after power-on. first_wake stands in for the wake
-    // count until ready first falls, so the count never delays the search's
-    // own lock. Neither release is synchronised. first_wake loads only at the
-    // end of the search, and on the first VCO edge after ready rises only bit 0
-    // of the counter can change.
-    assign wake_reset_n = reset_n & ready;
-
-    always_ff @(posedge ref_clk or negedge wake_reset_n) begin
-        if (!wake_reset_n)
+    // first_wake stands in for the wake count until ready first falls, so the
+    // count never delays the search's own lock. Neither release is
+    // synchronised. first_wake loads only at the end of the search, and on the
+    // first VCO edge after ready rises only bit 0 of the counter can change.
+    always_ff @(posedge ref_clk or negedge ready_reset_n) begin
+        if (!ready_reset_n)
             first_wake <= 1'b0;
         else if (settled)
             first_wake <= 1'b1;
     end
 
-    always_ff @(posedge vco_clk or negedge wake_reset_n) begin
-        if (!wake_reset_n) begin
+    always_ff @(posedge vco_clk or negedge ready_reset_n) begin
+        if (!ready_reset_n) begin
             wake_count <= '0;
             awake      <= 1'b0;
         end else if (!awake) begin

@@ -1,14 +1,14 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of namtick_cal around a behavioural VCO.
-// +cases=reset runs the reset test alone, +cases=ready adds the late ready case, +cases=wake adds
-// sleep and wake, and anything else runs every case.
+// +cases=reset runs the reset test alone, +cases=ready adds late ready and the brown-outs,
+// +cases=wake adds sleep and wake, and anything else runs every case.
 
 module tb_namtick_cal #(
     parameter int START = 1024,
     parameter int SETTLE = 16,
     parameter int WINDOW = 64,
-    parameter int WAKE = 2048
+    parameter int WAKE = 1024
 );
 
     localparam real F_TARGET = 16.0e6;
@@ -16,9 +16,15 @@ module tb_namtick_cal #(
     localparam real F_STOPPED = 1.0e4;
     localparam real TARGET_COUNT = 16.0 * WINDOW;
 
-    // Start-up at wake runs the ring at its ff_hot peak until it has settled.
-    localparam real F_STARTUP = 45.0e6;
-    localparam real STARTUP_TIME = 30.0e3;
+    // On the transistor bench's 2 us ramp the loop has settled about 13 us after ready.
+    localparam real SLOW_START_TIME = 13.0e3;
+
+    // Wake on the longest allowed ramp: ready rises at 1.0 V on the way to 1.95 V, and the clock
+    // runs up to 17 MHz for 20 us of settling after the ramp.
+    localparam real WAKE_RAMP = 20.0e3;
+    localparam real WAKE_READY_SHARE = 1.0 / 1.95;
+    localparam real WAKE_SETTLE = 20.0e3;
+    localparam real F_SETTLING = 17.0e6;
 
     // On a 1 ms ramp to 1.95 V, ready rises at 1.0 V with 487 us of ramp
     // left, and the clock runs about 1% fast until the ramp ends.
@@ -62,7 +68,7 @@ module tb_namtick_cal #(
     bit   ramping = 1'b0;
     real  ramp_start = 0.0;
     real  ramp_time = 20.0e3;
-    real  startup_end = 0.0;
+    real  settle_end = 0.0;
     real  drift_end = 0.0;
 
     function automatic real freq_of_code(input real position, input int value);
@@ -78,8 +84,8 @@ module tb_namtick_cal #(
         if (!vco_on || $isunknown(code))
             return 0.0;
         f = freq_of_code(target_position, code);
-        if ($realtime < startup_end)
-            f = F_STARTUP;
+        if ($realtime < settle_end)
+            f = F_SETTLING;
         else if ($realtime < drift_end)
             f = f * DRIFT;
         if (ramping) begin
@@ -179,7 +185,7 @@ module tb_namtick_cal #(
         ready = 1'b0;
         vco_on = 1'b0;
         ramping = 1'b0;
-        startup_end = 0.0;
+        settle_end = 0.0;
         drift_end = 0.0;
         #1000 reset_n = 1'b0;
         #2000 reset_n = 1'b1;
@@ -231,6 +237,7 @@ module tb_namtick_cal #(
         vco_on = 1'b1;
         ramping = 1'b1;
         ramp_start = $realtime;
+        ramp_time = SLOW_START_TIME;
         #(search_time);
         check(code === 7'(expected), $sformatf("slow start: code %0d, expected %0d", code, expected));
     endtask
@@ -344,6 +351,107 @@ module tb_namtick_cal #(
               $sformatf("later lock: lock rose %.1f ns after the final code", gap));
     endtask
 
+    // Brown-out inside a window
+    bit   cut_watch = 1'b0;
+    bit   cut_decided = 1'b0;
+    logic [6:0] cut_code;
+    bit   first_pending = 1'b0;
+    logic [6:0] first_code;
+    int   lock_rises = 0;
+    bit   new_search = 1'b0;
+    int   new_windows = 0;
+    real  window_end = 0.0;
+
+    always @(code)
+        if (cut_watch && code !== cut_code && code !== 7'd64)
+            cut_decided = 1'b1;
+
+    always @(posedge dut.window) begin
+        if (first_pending) begin
+            first_code = code;
+            first_pending = 1'b0;
+            cut_watch = 1'b0;
+            new_search = 1'b1;
+        end
+        if (new_search)
+            new_windows++;
+    end
+
+    always @(negedge dut.window)
+        if (new_search)
+            window_end = $realtime;
+
+    always @(posedge lock)
+        lock_rises++;
+
+    // ready drops 0.1 us into the third window, or the reference stops there and ready drops
+    // 1 us later. The VCO stops 1 us after ready, and the reference comes back last.
+    task automatic brown_out(input real position, input bit reference);
+        string name;
+        int expected;
+        real gap;
+        name = reference ? "brown-out" : "brown-out without reference";
+        target_position = position;
+        expected = nearer_code(position);
+        restart();
+        ready = 1'b1;
+        vco_on = 1'b1;
+        repeat (3) @(posedge dut.window);
+        #100;
+        cut_code = code;
+        cut_decided = 1'b0;
+        cut_watch = 1'b1;
+        lock_rises = 0;
+        if (!reference) begin
+            ref_run = 1'b0;
+            #1000;
+        end
+
+        ready = 1'b0;
+        #1000 vco_on = 1'b0;
+        if (reference) begin
+            #1100;
+            check(dut.window === 1'b0 && code === 7'd64,
+                  $sformatf("%s: window closed and code 64 two reference cycles after ready fell, code %0d",
+                            name, code));
+            watching = 1'b1;
+            early_window = 1'b0;
+            #20.0e3;
+            check(!early_window && lock === 1'b0,
+                  $sformatf("%s: no trial and lock low while ready is low", name));
+            watching = 1'b0;
+        end else begin
+            #20.0e3;
+            check(code === cut_code && lock === 1'b0,
+                  $sformatf("%s: lock low and code %0d held while ready is low", name, code));
+        end
+
+        ready = 1'b1;
+        vco_on = 1'b1;
+        if (!reference) begin
+            #20.0e3;
+            check(code === cut_code && lock === 1'b0,
+                  $sformatf("%s: lock low and code %0d held until the reference is back", name, code));
+            ref_run = 1'b1;
+        end
+        first_code = 7'bx;
+        first_pending = 1'b1;
+        new_windows = 0;
+        #(search_time);
+        first_pending = 1'b0;
+        cut_watch = 1'b0;
+        new_search = 1'b0;
+
+        check(!cut_decided, $sformatf("%s: no decision from the cut window", name));
+        check(first_code === 7'd64, $sformatf("%s: search again from code %0d", name, first_code));
+        check(code === 7'(expected), $sformatf("%s: code %0d, expected %0d", name, code, expected));
+        gap = lock_time - window_end;
+        check(lock === 1'b1 && lock_rises == 1 && new_windows >= 7 && gap > 0.0
+              && gap < 1.0e3 * (2 * SETTLE + WINDOW),
+              $sformatf("%s: lock rose %0d times, %.1f us after the last of %0d new windows",
+                        name, lock_rises, gap / 1.0e3, new_windows));
+    endtask
+
     // Sleep and wake
     bit   sleeping = 1'b0;
     bit   wake_trial = 1'b0;
@@ -377,24 +485,31 @@ module tb_namtick_cal #(
     endtask
 
     task automatic wake(input string name);
-        real woke;
+        real woke, ramp_end;
+        ramping = 1'b1;
+        ramp_start = $realtime;
+        ramp_time = WAKE_RAMP;
+        ramp_end = ramp_start + WAKE_RAMP;
+        settle_end = ramp_end + WAKE_SETTLE;
+        vco_on = 1'b1;
+        #(WAKE_READY_SHARE * WAKE_RAMP);
+
         woke = $realtime;
-        startup_end = woke + STARTUP_TIME;
         wake_cycles = 0;
         counting_wake = 1'b1;
         lock_time = 0.0;
-        vco_on = 1'b1;
         ready = 1'b1;
         while (lock !== 1'b1 && $realtime - woke < 4.0 * WAKE / F_TARGET * 1.0e9)
             #100;
         counting_wake = 1'b0;
+        ramping = 1'b0;
         check(lock === 1'b1 && wake_cycles == WAKE,
               $sformatf("%s: lock rose after %0d VCO cycles from ready, %0d expected",
                         name, wake_cycles, WAKE));
         if (lock_time > woke)
-            check(lock_time - woke > STARTUP_TIME,
-                  $sformatf("%s: lock low through start-up, rose %.1f us after ready",
-                            name, (lock_time - woke) / 1.0e3));
+            check(lock_time - ramp_end >= WAKE_SETTLE,
+                  $sformatf("%s: lock low through start-up, rose %.1f us after ready and %.1f us after the ramp",
+                            name, (lock_time - woke) / 1.0e3, (lock_time - ramp_end) / 1.0e3));
         else
             check(1'b0, $sformatf("%s: lock low through start-up, but lock never rose", name));
     endtask
@@ -452,6 +567,8 @@ module tb_namtick_cal #(
 
         if (cases == "ready") begin
             late_ready(91.3);
+            brown_out(45.05, 1'b1);
+            brown_out(77.95, 1'b0);
         end else if (cases == "wake") begin
             sleep_wake(64.05);
         end else if (cases != "reset") begin
@@ -466,6 +583,8 @@ module tb_namtick_cal #(
             run_search(64.4, "mid range");
             slow_start(64.9);
             late_ready(91.3);
+            brown_out(45.05, 1'b1);
+            brown_out(77.95, 1'b0);
             stopped_reference(58.2);
             frozen(17.9);
             later_lock(40.2);
