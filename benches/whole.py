@@ -17,11 +17,15 @@ DECK = ROOT / "benches" / "whole.sp"
 TIGHT_OPTIONS = ".options reltol=3e-5 method=trap"
 TIGHT_STEP = "0.25n"
 
+# lock's level that ends the run, above the bridge's undefined half of vddd
+LOCK_SHARE = 0.75
+
 
 def main() -> int:
     corner = Corner()
     tap = best_tap(corner)
     text = DECK.read_text().replace("$ROOT", str(ROOT))
+    text = text.replace("$LOCK_LEVEL", f"{LOCK_SHARE * corner.vddd:.4f}")
     if "--tight" in sys.argv[1:]:
         text, options = re.subn(r"^\.options .*$", TIGHT_OPTIONS, text, flags=re.MULTILINE)
         text, steps = re.subn(r"^(tran \S+ \S+ \S+) \S+$", rf"\1 {TIGHT_STEP}", text,

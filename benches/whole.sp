@@ -63,8 +63,16 @@ set num_threads=1
 set xtrtol=7
 set filetype=binary
 * The latest lock is at 98 us (ready seen at 6 us as at ss_cold, and a code-0 window), and the
-* post measures from lock for 6 us.
+* post measures from lock for 6 us, so the run stops 7 us after lock rises.
+* The lock level sits above the bridge's undefined output, which lock shows before reset.
+stop when v(lock_pin) > $LOCK_LEVEL
 tran 1n 106u 0 0.5n
+let lock_time = time[length(time) - 1]
+let stop_time = lock_time + 7u
+set stop_time = "$&stop_time"
+delete all
+stop when time > $stop_time
+resume
 * analysis CPU seconds into the log, for the bench's CPU budget (totaltime prints nothing in batch)
 rusage time
 write whole.raw
