@@ -1,21 +1,26 @@
 """Locked frequency of the converter and integrator, driven at a fixed frequency.
 
 The switch phases follow the clock generator's schedule in whole cycles of a fixed VCO
-frequency, and the integrator runs open, so vc drifts
-at a rate set by the mean current that the converter leaves on C_INT. The loop locks where
-that drift is zero, and each probe of the root search runs at its own frequency. The VCO's
-input devices load
-vc and sample it as in the core. A whole free-running ring is left out because its edges,
-unrelated to the clock, would triple the number of time points.
+frequency, and the integrator runs open, so vc drifts at a rate set by the mean current that the
+converter leaves on C_INT. The loop locks where that drift is zero, and each probe of the root
+search runs at its own frequency. The VCO's input devices load vc and sample it as in the core.
+A whole free-running ring is left out because its edges, unrelated to the clock, would triple
+the number of time points.
 """
 
 from __future__ import annotations
 
+import math
+import re
 import sys
+from dataclasses import dataclass
+
+import numpy as np
 
 from namtick import measure
 from namtick.roots import RootError, find_roots
-from namtick.spice import Corner, SimulationError, run
+from namtick.spice import Corner, SimulationError, measured, run
+import trim
 
 RAMP = 1e-6
 # The OTA is biased only once the bias raises ready, 0.5 us after the ramp at ss_cold. The ramp
@@ -31,8 +36,18 @@ START_SWING = 0.48
 EDGE = 0.3e-9
 DRIVER = 300
 
-ROUNDS = 8
+ROUNDS = 12
 
+# vc nearer than these to vss and vdda has left the integrator's range
+LOW_RAIL = 0.15
+HIGH_RAIL = 0.2
+
+# trim.first_guess counts a fixed unit cell and keeps the charge-sharing factor that was fitted
+# when the null deck took the string's current as R1's. At the corner's own unit cell the lock
+# points lie 16 to 19% above it (code 64 at 1.5 V at ss_cold, tt and ff_hot).
+GUESS_SCALE = 1.17
+# known error of the scaled guess, with room for the OTA's offset in a mismatch sample
+GUESS_ERROR = 0.04
 
 def phase(name: str, vdd: float, period: float, first: int, states: int, inverted: bool) -> str:
     """A clock-generator output: high for whole VCO cycles, through its driver's resistance."""
@@ -98,59 +113,159 @@ def body(probes, vdd: float, tap: int) -> tuple[str, float]:
         "set num_threads=1",
         "set filetype=binary",
         f"tran 1n {stop:.6e} 0 {step:.4e}",
+        "rusage time",
         f"write lock.raw v(vdda) {saved}",
         ".endc",
     ]
     return "\n".join(lines), stop
 
 
-def drifts(corner: Corner, probes, vdd: float, temp: float, tap: int, name: str) -> dict:
-    """Mean slope of vc over whole divider cycles, in V/s, for each probe.
+def drifts(corner: Corner, probes, vdd: float, temp: float, tap: int,
+           name: str) -> tuple[dict, float]:
+    """Mean slope of vc over whole divider cycles, in V/s, for each probe, and the CPU seconds.
 
-    Every probe runs alone. A run's time points follow the edges of all its clocks and its matrix
-    grows with its copies, so a deck of four probes cost several times four decks of one.
+    A probe whose vc reached a rail gives an infinite drift of the sign it ran. Every probe runs
+    alone. A run's time points follow the edges of all its clocks and its matrix grows with its
+    copies, so a deck of four probes cost several times four decks of one.
     """
     result = {}
+    seconds = 0.0
     for index, (code, frequency) in enumerate(probes):
         label = f"{name}_{index}"
         folder = corner.folder / label
         text, _ = body([(code, frequency)], vdd, tap)
-        run(corner.deck(f"Namtick lock point {label}", text, vdd=vdd, temp=temp, core=False),
-            label, folder)
+        log = run(corner.deck(f"Namtick lock point {label}", text, vdd=vdd, temp=temp, core=False),
+                  label, folder)
+        seconds += analysis_seconds(log)
         plot = measure.read_raw(folder / "lock.raw")
         time = plot.scale.real
         edges = measure.crossings(time, plot["phi10"].real, vdd / 2)
         edges = edges[edges >= RAMP + SETTLE]
         if len(edges) < CYCLES + 1:
             raise SimulationError(f"{label}: {len(edges)} divider cycles after settling")
-        first, last = edges[0], edges[CYCLES]
-        vc = plot["vc0"].real
-        window = (time >= first) & (time <= last)
-        low, high = vc[window].min(), vc[window].max()
-        if low < 0.15 or high > vdd - 0.2:
-            raise SimulationError(f"{label}: vc of code {code} at {frequency:.6e} Hz left the "
-                                  f"integrator's range ({low:.3f} to {high:.3f} V)")
-        start = measure.window_mean(time, vc, first - 16 / frequency * 0.5, first)
-        end = measure.window_mean(time, vc, last - 16 / frequency * 0.5, last)
-        result[(code, frequency)] = (end - start) / (last - first)
-    return result
-
-
-def locked(corner: Corner, codes, guess: float, vdd: float, temp: float, tap: int = 3,
-           label: str = "lock") -> dict:
-    """Frequency at which each code's drift crosses zero."""
-    runs = []
-
-    def measure_probes(probes):
-        runs.append(len(runs))
-        return drifts(corner, probes, vdd, temp, tap, f"{label}_run{len(runs)}")
-
-    try:
-        result = find_roots(measure_probes, list(codes), {code: guess for code in codes},
-                            rounds=ROUNDS)
-    except RootError as error:
-        raise SimulationError(f"{label}: {error}") from error
-    for code in codes:
-        print(f"{label} code {code}: {result[code] / 1e6:.5f} MHz after {len(runs)} runs",
+        drift = window_drift(time, plot["vc0"].real, edges[0], edges[CYCLES], frequency, vdd)
+        result[(code, frequency)] = drift
+        print(f"{label}: code {code} at {frequency:.7e} Hz drifts {drift:+.5g} V/s",
               file=sys.stderr)
-    return result
+    return result, seconds
+
+
+def unit_farad(corner: Corner) -> float:
+    """Capacitance of one 8 x 8 um cap_mim_m3_1 cell at the corner."""
+    deck = "\n".join([
+        "vac top 0 dc 0 ac 1",
+        "xunit top 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1meg 1meg",
+        "let unit_farad = abs(imag(i(vac))) / (2 * pi * 1e6)",
+        "print unit_farad",
+        ".endc",
+    ])
+    log = run(corner.deck("Namtick unit cell", deck, core=False), "unit", corner.folder / "unit")
+    return measured(log, "unit_farad")
+
+
+def first_guess(corner: Corner, r_eq: float, code: int) -> float:
+    """Start of a sweep's first search, from R_eq at the tap and the array of the corner's cells."""
+    return GUESS_SCALE * trim.first_guess(r_eq, code) * trim.UNIT_FARAD / unit_farad(corner)
+
+
+def window_drift(time, vc, first: float, last: float, frequency: float, vdd: float) -> float:
+    """Slope of vc between the half divider cycles that end at first and at last, in V/s.
+
+    vc that comes within the rail margins anywhere from first to last gives an infinite drift
+    of the sign it ran: vc rising means the probe runs above lock, because the faster clock
+    pulls V_F down and the inverting integrator drives vc up.
+    """
+    time = np.asarray(time, dtype=float)
+    vc = np.asarray(vc, dtype=float)
+    if time.shape != vc.shape or time.ndim != 1:
+        raise SimulationError("time and vc differ in shape")
+    window = (time >= first) & (time <= last)
+    if not last > first or np.count_nonzero(window) < 2:
+        raise SimulationError(f"no points of vc from {first:.4g} to {last:.4g} s")
+    low, high = vc[window].min(), vc[window].max()
+    top = high > vdd - HIGH_RAIL
+    bottom = low < LOW_RAIL
+    if top and bottom:
+        raise SimulationError(f"vc at {frequency:.6e} Hz swung from rail to rail "
+                              f"({low:.3f} to {high:.3f} V)")
+    if top or bottom:
+        print(f"vc at {frequency:.6e} Hz ran into the {'upper' if top else 'lower'} rail "
+              f"({low:.3f} to {high:.3f} V)", file=sys.stderr)
+        return math.inf if top else -math.inf
+    half = 0.5 * 16 / frequency
+    start = measure.window_mean(time, vc, first - half, first)
+    end = measure.window_mean(time, vc, last - half, last)
+    return (end - start) / (last - first)
+
+
+def analysis_seconds(log) -> float:
+    """CPU time of a run, from the rusage line of its log."""
+    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+                       log.read_text(errors="replace"), flags=re.MULTILINE)
+    if not found:
+        raise SimulationError(f"{log}: no analysis time")
+    return float(found[-1])
+
+
+@dataclass
+class Lock:
+    frequency: float
+    # drift per hertz at the lock point, None where no second probe lay near it
+    slope: float | None
+    vdd: float
+    runs: int
+    seconds: float
+
+
+class Sweep:
+    """Lock points of one bench at one tap, each search starting from the last one's slope.
+
+    The drift is the converter's unbalanced current over C_INT, and that current scales with
+    vdda and, at lock, with the frequency. So the slope carried to a new point is scaled by the
+    supply and inversely by the frequency, and one probe at a close guess with a Newton step
+    lands within a bracket's width of the root.
+    """
+
+    def __init__(self, corner: Corner, tap: int):
+        self.corner = corner
+        self.tap = tap
+        self.locks: list[Lock] = []
+
+    def lock(self, code: int, guess: float, vdd: float, temp: float, name: str,
+             spread: float) -> float:
+        """Frequency at which the code's drift crosses zero; spread is the guess's known error."""
+        slopes = {}
+        last = self.locks[-1] if self.locks else None
+        if last and last.slope:
+            slopes[code] = last.slope * last.frequency / guess * vdd / last.vdd
+        runs = []
+        seconds = []
+
+        def measure_probes(probes):
+            result, cpu = drifts(self.corner, probes, vdd, temp, self.tap,
+                                 f"{name}_run{len(runs) + 1}")
+            runs.append(len(probes))
+            seconds.append(cpu)
+            return result
+
+        try:
+            found = find_roots(measure_probes, [code], {code: guess}, rounds=ROUNDS,
+                               spread=spread, slopes=slopes, rising=True)
+        except RootError as error:
+            raise SimulationError(f"{name}: {error}") from error
+        lock = Lock(found[code], slopes.get(code), vdd, sum(runs), sum(seconds))
+        self.locks.append(lock)
+        print(f"{name} code {code}: {lock.frequency / 1e6:.5f} MHz after {lock.runs} probe runs "
+              f"({lock.seconds:.0f} s), {100 * (lock.frequency / guess - 1):+.3f}% from its guess",
+              file=sys.stderr)
+        return lock.frequency
+
+    def report(self) -> None:
+        """Probe runs and their CPU time, as figures of the bench."""
+        runs = sum(lock.runs for lock in self.locks)
+        print(f"probe_runs = {runs}")
+        print(f"probe_runs_per_point = {runs / len(self.locks):.2f}")
+        print(f"probe_cpu_min = {sum(lock.seconds for lock in self.locks) / 60:.2f}")
