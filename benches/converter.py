@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Locked frequency of the converter alone, with V_F held at V_REF, at the carries and both ends.
+"""Locked frequency of the converter alone, with V_F held at V_REF, at every carry and both ends.
 
 The switch phases run at a fixed VCO frequency and a stiff bench source holds V_F at tap 3 of
 the V_REF string. The mean current that the source supplies over whole divider cycles is what R1
@@ -14,7 +14,9 @@ from namtick import measure
 from namtick.spice import Corner, SimulationError, measured, run
 from lockpoint import DRIVER, EDGE, phase
 
-GROUPS = [(0, 1), (31, 32), (63, 64), (95, 96)]
+# codes a step apart share a deck: 0 to 1, every carry 2^k - 1 to 2^k, and 95 to 96
+GROUPS = [(0, 1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (95, 96)]
+STEPS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (95, 96)]
 TOP = 127
 
 # tap 3 of the V_REF string (101 of 295 units) and the hold preset tap (42 units)
@@ -156,7 +158,7 @@ def main() -> int:
         for code in sorted(results):
             table.write(f"{code},{results[code]:.6e}\n")
     pairs = sorted(results.items())
-    for low, high in GROUPS:
+    for low, high in STEPS:
         step = 100 * abs(results[high] - results[low]) / results[low]
         print(f"step_{low}_{high}_pct = {step:.4f}")
     print(f"max_step_pct = {measure.max_step_pct(pairs):.4f}")
