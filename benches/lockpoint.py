@@ -22,10 +22,14 @@ from namtick.roots import RootError, find_roots
 from namtick.spice import Corner, SimulationError, measured, run
 import trim
 
-RAMP = 1e-6
-# The OTA is biased only once the bias raises ready, 0.5 us after the ramp at ss_cold. The ramp
-# also lifts V_REF, which then recovers through its string alone, and the error it leaves on V_A
-# decays with about 1 us. A window opening at 10 us read the 1.5 V point 0.23% low at ss_cold.
+# The run starts from an operating point with the presets held, as the core's release holds
+# them, and lets go at RELEASE. A supply ramp instead lifted V_REF through the OTA's input gates,
+# and at ss_cold the trim mux, whose pass gates barely conduct near mid-rail, let it down so
+# slowly that one mismatch sample's vc reached the upper rail before any window.
+RELEASE = 1e-6
+# At tt the drift settles within 0.3 V/s (2e-6 of frequency) by 9 us. At ff_hot the C_H preset
+# node, which floats once released, leaks up towards vdda over some 20 us and moves the drift by
+# about 50 V/s (0.03% of frequency), of which a third is left in the window.
 SETTLE = 13e-6
 CYCLES = 3
 
@@ -65,9 +69,14 @@ def body(probes, vdd: float, tap: int) -> tuple[str, float]:
     The benches run one probe a deck.
     """
     lines = [
-        f"vdd vdda 0 pwl(0 0 {RAMP} {vdd})",
+        f"vdd vdda 0 {vdd}",
         "* vc starts mid-swing rather than at the VCO's start-up preset, where the OTA has no gain",
-        f"vpre vpre_c 0 pwl(0 0 {RAMP} {START_SWING * vdd})",
+        f"vpre vpre_c 0 {START_SWING * vdd}",
+        "* release of the presets and the OTA's clamps, as the core's release generator gives it",
+        f"vrel releases 0 pwl(0 0 {RELEASE} 0 {RELEASE + EDGE} {vdd})",
+        f"rrel releases release {DRIVER}",
+        f"vrelb releasebs 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + EDGE} 0)",
+        f"rrelb releasebs releaseb {DRIVER}",
     ]
     for bit in range(3):
         tie = "vdda" if (tap >> bit) & 1 else "0"
@@ -75,7 +84,7 @@ def body(probes, vdd: float, tap: int) -> tuple[str, float]:
     stop = 0.0
     for index, (code, frequency) in enumerate(probes):
         period = 1.0 / frequency
-        stop = max(stop, RAMP + SETTLE + (CYCLES + 1.5) * 16 * period)
+        stop = max(stop, RELEASE + SETTLE + (CYCLES + 1.5) * 16 * period)
         pins = " ".join(f"c{index}b{bit}" for bit in range(7))
         clocks = [f"{name}{index}" for name in ("phi1", "phi1b", "phi2", "phi2b", "samp", "sampb")]
         lines += [
@@ -88,12 +97,12 @@ def body(probes, vdd: float, tap: int) -> tuple[str, float]:
             phase(clocks[4], vdd, period, 8, 1, False),
             phase(clocks[5], vdd, period, 8, 1, True),
             f"xbias{index} vdda 0 ib{index} ready{index} readyb{index} namtick_bias",
-            f"xvref{index} vdda 0 trim0 trim1 trim2 ready{index} readyb{index} vref{index} "
+            f"xvref{index} vdda 0 trim0 trim1 trim2 release releaseb vref{index} "
             f"vpre_a{index} vpre_unused{index} namtick_vref",
             f"xconv{index} vdda 0 vf{index} {' '.join(clocks[:4])} {pins}",
-            f"+ ready{index} readyb{index} vc{index} vpre_a{index} vpre_c namtick_converter",
-            f"xota{index} vdda 0 vref{index} vf{index} vc{index} ib{index} ready{index} "
-            f"readyb{index} namtick_ota",
+            f"+ release releaseb vc{index} vpre_a{index} vpre_c namtick_converter",
+            f"xota{index} vdda 0 vref{index} vf{index} vc{index} ib{index} release releaseb "
+            "namtick_ota",
             f"xint{index} vf{index} vc{index} 0 namtick_integrator",
             "* the VCO input: its sample gate and 1.33 pF hold capacitor",
             f"xsn{index} vc{index} {clocks[4]} hold{index} 0 sky130_fd_pr__nfet_01v8_lvt w=1 "
@@ -140,7 +149,7 @@ def drifts(corner: Corner, probes, vdd: float, temp: float, tap: int,
         plot = measure.read_raw(folder / "lock.raw")
         time = plot.scale.real
         edges = measure.crossings(time, plot["phi10"].real, vdd / 2)
-        edges = edges[edges >= RAMP + SETTLE]
+        edges = edges[edges >= RELEASE + SETTLE]
         if len(edges) < CYCLES + 1:
             raise SimulationError(f"{label}: {len(edges)} divider cycles after settling")
         drift = window_drift(time, plot["vc0"].real, edges[0], edges[CYCLES], frequency, vdd)
