@@ -20,7 +20,8 @@ def main() -> int:
     # the null deck that trim_point ran holds R1 and R2 at each temperature
     point = null_point(corner.folder / "null" / "null.log", TRIM_VDD)
     k_tap = point["k_taps"][tap]
-    r_eq_at = {temp: k_tap * r1 - r2 for temp, r1, r2 in zip(TEMPERATURES, point["r1"], point["r2"])}
+    r_eq_at = {temp: k_tap * r1 - r2
+               for temp, r1, r2 in zip(TEMPERATURES, point["r1"], point["r2"])}
     sweep = Sweep(corner, tap)
     frequencies = {}
     for temp in ORDER:

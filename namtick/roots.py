@@ -79,7 +79,7 @@ def _secant(first, second):
 
 
 def _rising(points, slope, rising):
-    """Whether drift rises with frequency: from the finite probes, the carried slope or the caller."""
+    """Whether drift rises with frequency, by the probes, the carried slope or the caller."""
     finite = sorted(_finite(points).items())
     if len(finite) >= 2 and finite[0][1] != finite[-1][1]:
         return finite[-1][1] > finite[0][1]
