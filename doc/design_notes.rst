@@ -70,6 +70,51 @@ including switch junctions and the wire estimates, which gives a largest step of
 span of 30.1% at ss_cold. The range is centred so that 16 MHz lies inside it at the best tap of
 every corner, which leaves about 2% at each end.
 
+**The step rows skipped the carries into bits 1 to 4.** ``tuning_step`` and ``converter_step``
+measured code 0 to 1 and the carries 31 to 32, 63 to 64 and 95 to 96 only, so a bit weight 1% off
+binary at a lower carry would have passed unseen. Both benches now lock code 0 to 1, every carry
+2^k - 1 to 2^k and 95 to 96, and print each step. The tuning bench locks its 16 codes in one
+sweep, each from the last, and the converter bench runs neighbouring codes in one deck. At tt
+(schematic with the extracted converter for tuning, at commit 6411db5, and the extracted
+converter alone for the converter bench, at commit b15fc06):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - ``tuning``
+     - ``converter``
+   * - 0 to 1
+     - 0.6791%
+     - 0.6819%
+   * - 1 to 2
+     - 0.6826%
+     - 0.6858%
+   * - 3 to 4
+     - 0.6756%
+     - 0.6754%
+   * - 7 to 8
+     - 0.6713%
+     - 0.6715%
+   * - 15 to 16
+     - 0.6112%
+     - 0.6131%
+   * - 31 to 32
+     - 0.5845%
+     - 0.5842%
+   * - 63 to 64
+     - 0.5830%
+     - 0.5840%
+   * - 95 to 96
+     - 0.4349%
+     - 0.4356%
+
+The carry from 1 to 2 is now the largest step in both benches and leaves 0.017 (tuning) and
+0.014 (converter) percentage points to the 0.7% row, where code 0 to 1 left 0.021. The tuning
+bench also reads 0.6716% from 2 to 3. The converter bench stops once its secant lies within 0.1%
+of a tried frequency, which is coarse against these margins, and it holds V_F at tap 3, not at
+the tap in use. Neither was changed.
+
 Loop
 ----
 
@@ -143,6 +188,48 @@ stage to one light inverter, did not help either and added 1.4 uA, so they were 
 **A three-stage ring started from its operating point can sit still.** The VCO bench started
 from a DC operating point took 3.8 us to begin oscillating, because the operating point is the
 balanced state of the ring. Every closed-loop bench starts from a supply ramp instead.
+
+**The integrator bench typed in stale values.** ``benches/integrator.sp`` loaded the OTA with
+R1 of 190 kOhm, R2 of 53.8 kOhm and a lone C_H, and took V_REF at vdd/3 from an ideal source
+through 215 kOhm, against 168 and 47.5 kOhm in the converter and a tap that moves with the
+corner. The bench is now a command bench (``benches/integrator.py``). The converter cell itself
+loads V_F, held in phi1 at code 64, so C_R sits beside C_H for the whole run where the switching
+joins it for 7 cycles in 16. The switched capacitor's mean resistance at lock stands in for its
+switching, a res_high_po from the switch node cr to ground. The search that puts vc at mid-supply
+trims that resistor's length, starting from R_eq at the tap, which is the mean resistance that
+balances R1 and R2. V_REF comes from namtick_vref at the corner's tap, and the whole VCO loads vc
+through its sample switch. ``signoff sim integrator --corner tt,ss_cold,ff_hot`` gave
+(schematic, converter extracted, commit 643d916):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap
+     - Resistor at balance
+     - DC gain
+     - Crossover
+     - Phase margin
+   * - ss_cold
+     - 4
+     - 1.000 R_eq
+     - 90.4 dB
+     - 254 kHz
+     - 90.4 deg
+   * - tt
+     - 2
+     - 0.994 R_eq
+     - 87.4 dB
+     - 336 kHz
+     - 83.6 deg
+   * - ff_hot
+     - 1
+     - 0.999 R_eq
+     - 84.6 dB
+     - 397 kHz
+     - 75.6 deg
+
+The old deck read 87.3, 79.2 and 70.6 deg in the CI run of aab1198.
 
 Benches
 -------
@@ -394,6 +481,82 @@ because the hold and its switch are unchanged.
 31.6 minutes of wall time with other runs on the machine, against the default of 30, so a CI run
 could fail on time alone. The bench now has a 60-minute time-out.
 
+**The lock-point search spent about seven probe runs a point.** Each round probed two
+frequencies a code, and every lock point started afresh from two probes 1% apart. The search
+(``namtick/roots.py``) now probes one frequency a round and aims it 0.001% past its estimate, on
+the side away from the nearest probe, so that a close estimate gives both the check and the far
+side of the bracket in one run. The bracket (0.02%) and the check (0.01%) are unchanged. A sweep
+carries the slope of its last lock point to the next one, scaled by the supply and inversely by
+the frequency, because the converter's unbalanced current scales with both. The next point then
+starts from one probe at its guess and a Newton step. The guesses come from the points already
+found: supply along the line through the last two, temperature from R_eq at each temperature in
+the null deck, and tuning from the array's fixed part fitted to code 0 and the farthest code
+locked. Only the first point of a sweep starts from two probes, spread by its guess's known error.
+Runs at tt, before at commit 4910dfe with ``rusage time`` added and after at commit 6411db5
+(schematic, converter extracted, ``signoff sim BENCH --corner tt --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Lock points
+     - Probe runs a point
+     - CPU minutes
+   * - ``tuning``, before
+     - 9
+     - 6.9
+     - 9.4
+   * - ``tuning``, after
+     - 16
+     - 2.6
+     - 5.8
+   * - ``supply``, before
+     - 4
+     - 7.0
+     - 3.7
+   * - ``supply``, after
+     - 4
+     - 3.0
+     - 1.5
+   * - ``tc``, before
+     - 3
+     - 7.3
+     - 2.9
+   * - ``tc``, after
+     - 3
+     - 3.3
+     - 1.2
+
+The CPU time is the sum of ngspice's analysis time over the probe runs, so the null deck is left
+out. The runs after also start from an operating point rather than a supply ramp (see the note on
+the supply row's ss_cold samples under Blocks). The old search returned probes up to 0.01% from the
+zero, and the supply figure at tt read 0.570 %/V before and 0.513, 0.544 and 0.555 %/V in three runs
+of the new search as it was refined, against a resolution of about 0.13 %/V between the 1.5 and 1.65
+V points for roots within 0.01%. A probe aimed 0.001% past a close estimate keeps the root within
+about 0.001% of the zero. A drive run of 13 frequencies at tt put the noise of the drift near 0.2
+V/s, or 2e-6 of frequency.
+
+**The first guess of a sweep lay 4 to 33% below the lock point.** ``trim.first_guess`` counts a
+fixed 133 fF cell and a charge-sharing factor that was fitted while the null deck took the
+string's current as R1's. With R_eq from the branch currents, code 64 at 1.5 V locked 4%, 18% and
+33% above it at ss_cold, tt and ff_hot, mostly through the MIM corner. The lock-point benches
+now measure one unit cell at the corner (an AC run of one cap_mim_m3_1, 152, 133 and 115 fF at
+ss_cold, tt and ff_hot) and scale the guess by 1.17, which leaves 1.16 to 1.19 over the three
+corners. The wiring of the drawn array, which does not follow the MIM corner, sets what is left.
+
+**A released C_H preset node leaks up towards vdda at ff_hot.** After release vpre_a floats
+between the open preset switches. In a 40 us lock-point deck at ff_hot and 1.5 V, near lock at
+code 64, it rose from 0.24 V at release to 1.41 V by 20 us, and the drift of vc moved from
++27 V/s to -22.9 V/s meanwhile, with a time constant near 4 us. That is about 0.035% of
+frequency. At 1.95 V the drift moved by 58 V/s and at code 127 by 44 V/s, so the off hold bits
+are not the cause. At tt the drift stays within 0.3 V/s from 9 us on. The ramped decks showed the
+same tail. The lock-point window opens at 14 us, when about a third of the move is left, some
+0.01% of frequency at ff_hot. The path is likely the leakage of the preset switches between
+vpre_a and V_A, which grows as vpre_a rises, but it was not probed. The core lets go of the same
+node, so its locked frequency at ff_hot should also move by a few hundredths of a percent in the
+first 20 us after release. Both the windows and the preset were left as they are (scratch runs of
+commit 6411db5, schematic with the extracted converter).
+
 Blocks
 ------
 
@@ -529,6 +692,23 @@ the supply current that the deck counts as R1's (see the note above). With C_INT
 over the window is a quarter larger than with 25 pF, which may be why it showed now. A first guess
 from the sample's own nominal run, or a probe that treats vc at a rail as a drift of known sign,
 would give these samples a figure. Neither was tried.
+
+A probe whose vc reaches a rail now counts as a drift of its sign, and the first guess uses the
+corrected R_eq at the corner's own unit cell (see the lock-point note under Benches). With that
+alone, samples 3 and 9 of a 10-sample run at ss_cold still gave no figure (scratch run of
+commit 462c974, schematic with the extracted converter). Every probe from 8.8 to 12 MHz railed
+high, and below 8.8 MHz vc fell at about 33 kV/s, so the railing came from the start of the deck
+rather than from the frequency. A probe of sample 3 with V_REF and V_F saved showed the cause.
+The 1 us supply ramp lifts V_REF to 1.2 V through the OTA's input gates, and at ss_cold and
+1.5 V the trim mux, whose minimum pass gates barely conduct near mid-rail, let it down at about
+50 mV/us, so it was still 160 mV high at 8 us. The OTA integrated that error and drove vc into
+the upper rail, where a probe near lock cannot move it within the window. The lock-point decks
+now start from an operating point with the presets held and let go of them at 1 us, as the core's
+release does, so V_REF starts at its tap. ``signoff sim supply --corner ss_cold --samples 10``
+then gave a figure for all ten samples, 0.156 to 0.896 %/V, with 0.326 %/V nominal (schematic,
+converter extracted, commit 6411db5). Sample 4 is the highest, and its 1.5 V point moved by
+-0.011% against the ramped deck. The start-up bench ramps over 10 us, which lifts V_REF less,
+and was not run with mismatch, so the slow mux there is not known.
 
 **The OTA lost gain at 0.42 V common mode at ff_hot.** With regular NMOS in the mirror the input
 pair neared triode and the gain fell to 64 dB. An nfet_01v8_lvt mirror of w = 4, l = 8 raised it

@@ -60,7 +60,9 @@ The figures below come from one run of `.ci/run` on a clean clone of commit aab1
 nothing else running. It took 2985 s (49.8 minutes), of which the whole bench, 37 to 43 CPU
 minutes a corner, sets the length, so the 45-minute budget is not met. `namtick` ended SIGNOFF
 OPEN with every failed row on `signoff/pending`, and `namtick_converter` ended SIGNOFF PASS (DRC
-zero, LVS matched). Later commits change only documents and the reasons on the pending list.
+zero, LVS matched). Later commits change the lock-point benches, the step rows and the
+integrator bench. Their figures from single runs are in `doc/design_notes.rst`, and the table
+below has not been rerun with them.
 
 Every bench that uses the converter simulates its extracted netlist (capacitance only) with the
 other blocks on schematic transistors. The whole and startup benches run at reltol 1e-4 with a
@@ -107,9 +109,10 @@ over the corners and samples shown, negative where the row is missed.
 At ss_cold the whole bench froze code 1, at tt code 52 and at ff_hot code 92, each at its own
 best tap (6, 3 and 5), with lock 133 to 134 us after the ramp. Every mismatch sample of the supply
 bench that gave a figure lies within 1 %/V, but two samples at ss_cold gave none, because vc left
-the integrator's range at a probe of the lock-point search about 19% above lock, so
-`supply_sensitivity_mismatch` is not met. Rows without a figure wait for parts that are not built
-yet: the real-number model (`calibration`, `code_vs_model`, `model_agreement`), the bench around
+the integrator's range at the first probe of the lock-point search, so
+`supply_sensitivity_mismatch` is not met in that run. The cause, found later, was the supply ramp
+of the lock-point decks, and with the fix every sample at ss_cold gives a figure (design notes).
+Rows without a figure wait for parts that are not built yet: the real-number model (`calibration`, `code_vs_model`, `model_agreement`), the bench around
 it (`logic_bench`) and the OpenROAD flow (`flow_*`). `range_margin`, `clk_out_period_ripple`,
 `phi1_whole_cycles`, `search_waits_for_ready` and `lock_waits_for_wake` are the project's own
 rows, and `converter_step` and `converter_span` judge the drawn converter alone, with V_F held at
