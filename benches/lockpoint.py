@@ -73,8 +73,9 @@ def body(probes, vdd: float, tap: int) -> tuple[str, float]:
             phase(clocks[4], vdd, period, 8, 1, False),
             phase(clocks[5], vdd, period, 8, 1, True),
             f"xbias{index} vdda 0 ib{index} ready{index} readyb{index} namtick_bias",
-            f"xvref{index} vdda 0 trim0 trim1 trim2 ready{index} readyb{index} vref{index} "
-            f"vpre_a{index} vpre_unused{index} namtick_vref",
+            f"xvref{index} vdda 0 trim0 trim1 trim2 vref{index} namtick_vref",
+            f"xstart{index} vdda vdda 0 ib{index} ready{index} readyb{index} release{index} "
+            f"releaseb{index} vpre_a{index} vpre_unused{index} ready_iso{index} namtick_startup",
             f"xconv{index} vdda 0 vf{index} {' '.join(clocks[:4])} {pins}",
             f"+ ready{index} readyb{index} vc{index} vpre_a{index} vpre_c namtick_converter",
             f"xota{index} vdda 0 vref{index} vf{index} vc{index} ib{index} ready{index} "

@@ -7,8 +7,7 @@ vt2 t2s 0 0
 rt0 t0s trim0 1k
 rt1 t1s trim1 1k
 rt2 t2s trim2 1k
-* ready high, as in use
-xvref vdda 0 trim0 trim1 trim2 vdda 0 vref vpre_a vpre_c namtick_vref
+xvref vdda 0 trim0 trim1 trim2 vref namtick_vref
 
 * the OTA input it drives, biased from a bench resistor
 xota vdda 0 vref vref out ib vdda 0 namtick_ota

@@ -24,10 +24,9 @@ UNIT_FARAD = 133e-15
 SHARING = 1.13
 
 
-def vref_instance(ready: str, readyb: str) -> str:
-    """The V_REF string and mux, with its presets held off."""
-    return (f"xvref vdda 0 trim0 trim1 trim2 {ready} {readyb} vref vpre_a_off vpre_c_off "
-            "namtick_vref")
+def vref_instance() -> str:
+    """The V_REF string and its trim mux."""
+    return "xvref vdda 0 trim0 trim1 trim2 vref namtick_vref"
 
 
 def null_deck(vdd: float, converter: str = "namtick_converter", vref: str | None = None) -> str:
@@ -52,7 +51,7 @@ def null_deck(vdd: float, converter: str = "namtick_converter", vref: str | None
         "rpc vpre_c 0 1meg",
         "xconv vdda 0 vf phi1 phi1b phi2 phi2b code code code code code code code ready readyb",
         f"+ vc vpre_a vpre_c {converter}",
-        vref or vref_instance("ready", "readyb"),
+        vref or vref_instance(),
         "vt0 trim0 0 0",
         "vt1 trim1 0 0",
         "vt2 trim2 0 0",

@@ -1,6 +1,6 @@
 * Namtick V_REF tap string with trim mux
 
-.subckt namtick_vref vdda vss trim0 trim1 trim2 ready readyb vref vpre_a vpre_c
+.subckt namtick_vref vdda vss trim0 trim1 trim2 vref
 
 * String units
 * One unit is res_high_po w=1 l=8.06 (3.0 kOhm) and a segment is six units at l=54.2 (18.0 kOhm),
@@ -112,58 +112,5 @@ xn20 m03 trim2b vref vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xp20 m03 trim2  vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn21 m47 trim2  vref vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp21 m47 trim2b vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* vc preset, a replica of the VCO's V-to-I, on while ready is low
-* Eight copies of the VCO's pfet and resistor carry the current that rpx draws from vpre_c, so
-* vpre_c follows the VCO's threshold, resistor and supply. It puts the VCO about 15 to 25% slow at
-* tt and ff_hot and about 45% slow at ss_cold, where the ring needs more current for the same
-* frequency. The copies keep the source resistance near 12 kOhm against the OTA output.
-xrpd vdda ps vss sky130_fd_pr__res_high_po w=0.35 l=12.5 $ an eighth of the VCO's 93 kOhm
-xrv0  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 units of the VCO's V-to-I pfet
-xrv1  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv2  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv3  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv4  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv5  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv6  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv7  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv8  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv9  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv10 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv11 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv12 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv13 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv14 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv15 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv16 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv17 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv18 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv19 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv20 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv21 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv22 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv23 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv24 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv25 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv26 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv27 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv28 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv29 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv30 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv31 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpx vpre_c pcn vss sky130_fd_pr__res_high_po w=0.35 l=118 $ 110 kOhm, sets how far below lock the preset lies
-xpcs pcn readyb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1% of rpx
-
-* C_H preset, its own divider, on while ready is low
-* A tap of the string would carry the preset's charging current through the string and lift V_REF
-* before ready. 3 of 21 units give 0.143 vdda, the hold node near its lock value, through 7.7 kOhm.
-* Both ends are switched, so vpre_a keeps its level through the release edge and then floats
-* between the off preset switches rather than being pulled to a rail while they open.
-xpat pat ready vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its resistance stays small against the 54 kOhm top
-xrat1 pat na1 vss sky130_fd_pr__res_high_po w=1 l=54.2 $ six units
-xrat2 na1 na2 vss sky130_fd_pr__res_high_po w=1 l=54.2
-xrat3 na2 vpre_a vss sky130_fd_pr__res_high_po w=1 l=54.2
-xrab vpre_a nab vss sky130_fd_pr__res_high_po w=1 l=26.52 $ three units
-xnab nab readyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries 25 uA at a small fraction of the 9 kOhm bottom
 
 .ends namtick_vref
