@@ -70,9 +70,12 @@ xcdl dl vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.35 pF, sets the delay
 xmdr dl readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties cdl whenever ready is low
 
 * ramp detector
+* It holds cdl empty only while vdda rises faster than about 0.1 V/us. On a 20 us ramp release
+* comes before the ramp has ended, so the wake ramp of vdda is bounded at 10 us and the power-on
+* ramp at 2 ms, where the search's own wait covers the rest of the ramp.
 xcg rg vdda sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, 90 to 120 nA on a 10 us ramp
 xmgd rg rg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takes what the leak leaves
-xmgr dl rg vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ ten times xmgd, outpulls the charging copy on a fast ramp
+xmgr gr rg vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ ten times xmgd, outpulls the charging copy on a fast ramp
 * The leak empties rg within about a microsecond once the ramp ends, where the diode alone would
 * leave a subthreshold tail of several microseconds at ss_cold.
 xml1 ln1 ib_ota vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the same copy
@@ -82,6 +85,14 @@ xml4 ln ib_ota ln3 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8
 xmln ln ln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlk1 rg ln lk vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series, half the copy
 xmlk2 lk ln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch
+* Once release is high, only ready falling may empty cdl. A supply step after lock would
+* otherwise couple through xcg into rg and let xmgr pull cdl down while lock stays high, and a
+* fast rising step would leave vdda ahead of cdl by a pfet threshold, since the charging copy
+* raises cdl by only 0.29 V/us.
+xmgl dl releaseb gr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, drops millivolts at the mirror's 1 uA
+xmdk dl releaseb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds cdl at vdda, weak against xmdr
 
 * The first stage trips near vdda minus a regular pfet threshold, which is far higher at ff_hot than
 * at ss_cold. That stretches the delay at the corner where ready comes early in the ramp.
