@@ -87,10 +87,9 @@ xmlk1 rg ln lk vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.4
 xmlk2 lk ln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch
-* Once release is high, only ready falling may empty cdl. A supply step after lock would
-* otherwise couple through xcg into rg and let xmgr pull cdl down while lock stays high, and a
-* fast rising step would leave vdda ahead of cdl by a pfet threshold, since the charging copy
-* raises cdl by only 0.29 V/us.
+* Once release is high, only ready falling may empty cdl. Without it a supply step after lock
+* couples through xcg into rg and xmgr pulls on cdl, and since the charging copy raises cdl by
+* only 0.29 V/us, a fast rising step leaves cdl about 0.4 V behind vdda.
 xmgl dl releaseb gr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, drops millivolts at the mirror's 1 uA
 xmdk dl releaseb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds cdl at vdda, weak against xmdr
 
