@@ -9,12 +9,15 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from namtick import measure  # noqa: E402
+from startup import SETTLED, clock_edges  # noqa: E402
 
 CORNERS = ["ss_cold", "tt", "ff_hot"]
 OUT = Path(__file__).resolve().parent / "plots"
@@ -47,11 +50,11 @@ def tuning(spec: Path) -> None:
 def startup(spec: Path) -> None:
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
+        # the start-up window only, before the supply steps
         plot = measure.read_raw(spec / "startup" / corner / "startup.raw")
-        time = plot.scale.real
-        vdd = float(plot["vdda"].real[-1])
-        starts, freqs = measure.cycle_frequencies(time, plot["clk_out"].real, vdd / 2)
-        axes.plot(starts * 1e6, freqs / 1e6, label=corner)
+        edges = clock_edges(plot)
+        marks = edges[edges <= SETTLED][::16]
+        axes.plot(marks[:-1] * 1e6, 16 / np.diff(marks) / 1e6, label=corner)
     finish(figure, axes, "time from the start of the supply ramp (us)",
            "divider-cycle frequency (MHz)", "Start-up at code 64, extracted converter (startup bench)",
            "startup.png")

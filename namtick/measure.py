@@ -342,6 +342,51 @@ def settle_time(times, freqs, final: float, tolerance: float) -> float:
     return float(times[last + 1])
 
 
+def sliding_frequencies(edges, divide: int = 16):
+    """Start time and mean frequency of every run of divide periods, one at each edge."""
+    edges = _finite("sliding frequencies", edges, divide + 1)
+    if divide < 1 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("sliding frequencies need a positive divide and rising edge times")
+    return edges[:-divide], divide / (edges[divide:] - edges[:-divide])
+
+
+def step_response(starts, freqs, reference: float, begin: float, end: float,
+                  tolerance: float, divide: int = 16, least: int = 4) -> tuple[float, float]:
+    """Largest deviation from reference, in percent with its sign, and the time from begin
+    until the frequency stays within tolerance (a fraction) of reference.
+
+    Only the windows that start at or after begin and end by end are counted, and there must
+    be at least least whole divider cycles of them. The deviation of the largest magnitude is
+    returned, so a dip of 7% after a rise of 5% gives -7.
+    """
+    starts = _finite("step response", starts)
+    freqs = _finite("step response", freqs)
+    if starts.shape != freqs.shape:
+        raise MeasureError("step response: times and frequencies differ in length")
+    if reference <= 0 or tolerance <= 0 or end <= begin:
+        raise MeasureError("step response needs a positive reference, a positive tolerance "
+                           "and a window that ends after it begins")
+    inside = (starts >= begin) & (starts + divide / freqs <= end)
+    if np.count_nonzero(inside) < least * divide:
+        raise MeasureError(f"step response: {np.count_nonzero(inside)} windows between "
+                           f"{begin:.4g} and {end:.4g}, {least * divide} needed")
+    times, values = starts[inside], freqs[inside]
+    deviation = 100.0 * (values / reference - 1)
+    worst = float(deviation[np.argmax(np.abs(deviation))])
+    settled = settle_time(times, values, reference, tolerance)
+    return worst, settled - begin
+
+
+def falling_count(time, wave, supply, share: float = 0.5, after: float | None = None) -> int:
+    """Falls of a logic wave through share of its own moving supply, after a time if given."""
+    time, wave = _real_arrays(time, wave)
+    _, supply = _real_arrays(time, supply)
+    falls = crossings(time, wave - share * supply, 0.0, "falling")
+    if after is not None:
+        falls = falls[falls >= after]
+    return int(len(falls))
+
+
 def overshoot_pct(freqs, final: float) -> float:
     """Highest frequency above final, in percent, and zero when none is above."""
     freqs = _finite("overshoot", freqs)

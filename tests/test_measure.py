@@ -373,3 +373,91 @@ def test_worst_of():
         measure.worst_of([1.0, float("nan")])
     with pytest.raises(MeasureError):
         measure.worst_of([])
+
+
+# Supply steps
+
+def edges_of(segments, start=0.0):
+    """Edge times of a clock that runs each (frequency, duration) in turn."""
+    edges = [start]
+    for frequency, duration in segments:
+        stop = edges[-1] + duration
+        while edges[-1] + 1 / frequency <= stop + 1e-15:
+            edges.append(edges[-1] + 1 / frequency)
+    return np.array(edges)
+
+
+def test_sliding_frequencies():
+    edges = edges_of([(16e6, 2e-6), (8e6, 2e-6)])
+    starts, freqs = measure.sliding_frequencies(edges)
+    assert len(starts) == len(edges) - 16
+    assert freqs[0] == pytest.approx(16e6)
+    assert freqs[-1] == pytest.approx(8e6)
+    # a window with 8 periods of each lies between
+    mixed = np.argmin(np.abs(starts - (2e-6 - 8 / 16e6)))
+    assert freqs[mixed] == pytest.approx(16 / (8 / 16e6 + 8 / 8e6))
+    with pytest.raises(MeasureError):
+        measure.sliding_frequencies(edges[:16])
+    with pytest.raises(MeasureError):
+        measure.sliding_frequencies(edges[::-1])
+
+
+@pytest.mark.parametrize("share", [0.05, -0.075])
+def test_step_response_deviation_and_recovery(share):
+    reference = 16e6
+    fast = reference * (1 + share)
+    edges = edges_of([(reference, 4e-6), (fast, 3e-6), (reference, 6e-6)])
+    starts, freqs = measure.sliding_frequencies(edges)
+    deviation, recover = measure.step_response(starts, freqs, reference, 4e-6, edges[-1], 0.006)
+    assert deviation == pytest.approx(100 * share, rel=1e-6)
+    # two stepped periods in a window of 16 are outside 0.6%, one is within
+    last_stepped = edges[edges < 7e-6 + 1e-12][-1]
+    expected = last_stepped - 1 / fast - 4e-6
+    assert recover == pytest.approx(expected, abs=2 / reference)
+
+
+def test_step_response_takes_the_larger_excursion_in_either_order():
+    reference = 16e6
+    rise_then_dip = edges_of([(reference, 2e-6), (reference * 1.03, 2e-6),
+                              (reference * 0.96, 2e-6), (reference, 4e-6)])
+    dip_then_rise = edges_of([(reference, 2e-6), (reference * 0.97, 2e-6),
+                              (reference * 1.04, 2e-6), (reference, 4e-6)])
+    for edges, expected in ((rise_then_dip, -4.0), (dip_then_rise, 4.0)):
+        starts, freqs = measure.sliding_frequencies(edges)
+        deviation, _ = measure.step_response(starts, freqs, reference, 2e-6, edges[-1], 0.006)
+        assert deviation == pytest.approx(expected, rel=1e-6)
+
+
+def test_step_response_fails_honestly():
+    reference = 16e6
+    edges = edges_of([(reference, 2e-6), (reference * 1.05, 8e-6)])
+    starts, freqs = measure.sliding_frequencies(edges)
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.step_response(starts, freqs, reference, 2e-6, edges[-1], 0.006)
+    # too few whole cycles between the edge and the end
+    with pytest.raises(MeasureError, match="windows"):
+        measure.step_response(starts, freqs, reference, 2e-6, 2e-6 + 4e-6 * 16 / 16e6 * 0.9, 0.006)
+    garbled = freqs.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.step_response(starts, garbled, reference, 0.0, edges[-1], 0.006)
+    with pytest.raises(MeasureError):
+        measure.step_response(starts, freqs[:-1], reference, 0.0, edges[-1], 0.006)
+
+
+def test_falling_count_follows_the_supply():
+    time = np.linspace(0, 10e-6, 10001)
+    supply = np.where(time < 5e-6, 1.8, 1.5)
+    wave = supply.copy()
+    # two full falls, one dip to 0.6 of the supply that is no fall
+    for start, depth in ((2e-6, 0.0), (4e-6, 0.6), (7e-6, 0.0)):
+        dip = (time >= start) & (time < start + 0.5e-6)
+        wave[dip] = depth * supply[dip]
+    assert measure.falling_count(time, wave, supply) == 2
+    assert measure.falling_count(time, wave, supply, after=3e-6) == 1
+    # a flag held at 1.5 V while the supply rises to 1.95 V does not fall
+    rising = np.where(time < 5e-6, 1.5, 1.95)
+    assert measure.falling_count(time, np.full_like(time, 1.5), rising) == 0
+    assert measure.falling_count(time, np.full_like(time, 0.9), rising) == 1
+    with pytest.raises(MeasureError):
+        measure.falling_count(time, wave[:-1], supply)

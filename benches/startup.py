@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""Start-up from a 10 us supply ramp at a held code, then supply steps after lock."""
+
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from namtick import measure
+from namtick.spice import Corner, SimulationError, run
+from trim import best_tap
+
+RAMP = 10e-6
+CODE = 64
+
+# start-up figures come from this window, the supply steps follow it
+SETTLED = 40e-6
+SETTLE_TOLERANCE = 0.005
+FINAL_CYCLES = 4
+
+# supply steps after lock
+SUPPLY_RANGE = (1.5, 1.95)
+LARGE_STEP = 0.3
+LARGE_EDGE = 1e-6
+SMALL_STEP = 0.05
+SMALL_EDGE = 100e-9
+STEP_TOLERANCE = 0.006
+
+# Each level is held until the loop has settled within STEP_TOLERANCE at every corner. At ss_cold
+# the loop took more than 8 us to recover from either size of step, and after the step down to
+# 1.5 V it swung on to about +10% before its slow tail.
+LARGE_HOLD = 20e-6
+SMALL_HOLD = 12e-6
+
+# a regulator's output resistance
+SOURCE_OHMS = 1
+
+SAVES = ("clk_out", "vdda", "xcore.release", "xcore.ready", "xcore.vc", "xcore.vf", "xcore.vref")
+
+
+@dataclass
+class Step:
+    name: str
+    start: float
+    edge: float
+    level: float
+    hold: float
+
+
+def steps_for(vdd: float) -> list[Step]:
+    """The large pair towards the middle of the supply range, then the small pair upwards."""
+    low, high = SUPPLY_RANGE
+    large = -LARGE_STEP if vdd - LARGE_STEP >= low - 1e-9 else LARGE_STEP
+    if not low - 1e-9 <= vdd + large <= high + 1e-9:
+        raise SimulationError(f"a {LARGE_STEP} V step from {vdd} V leaves {low} to {high} V")
+    plan = [("step300_first", LARGE_EDGE, vdd + large, LARGE_HOLD),
+            ("step300_second", LARGE_EDGE, vdd, LARGE_HOLD),
+            ("step50_up", SMALL_EDGE, vdd + SMALL_STEP, SMALL_HOLD),
+            ("step50_down", SMALL_EDGE, vdd, SMALL_HOLD)]
+    steps, start = [], SETTLED
+    for name, edge, level, hold in plan:
+        steps.append(Step(name, start, edge, level, hold))
+        start += hold
+    return steps
+
+
+def supply_source(vdd: float, steps: list[Step]) -> str:
+    points = [(0.0, 0.0), (RAMP, vdd)]
+    for step in steps:
+        points += [(step.start, points[-1][1]), (step.start + step.edge, step.level)]
+    text = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+    return f"vsupply supply 0 pwl({text})"
+
+
+def body(vdd: float, tap: int, code: int, steps: list[Step], stop: float) -> str:
+    lines = [
+        "vddd vddd 0 {vddd}",
+        supply_source(vdd, steps),
+        f"rsupply supply vdda {SOURCE_OHMS}",
+    ]
+    for bit in range(3):
+        lines.append(f"rt{bit} trim{bit} {'vdda' if (tap >> bit) & 1 else '0'} 10k")
+
+    # code lines held by the always-on logic
+    lines.append("vcode code_high 0 {vddd}")
+    for bit in range(7):
+        lines.append(f"rc{bit} code{bit} {'code_high' if (code >> bit) & 1 else '0'} 1k")
+
+    saves = " ".join(f"v({name})" for name in SAVES)
+    lines += [
+        "xcore vdda vddd 0 trim0 trim1 trim2 code0 code1 code2 code3 code4 code5 code6 clk_out "
+        "ready_iso namtick_core",
+        "cload clk_out 0 100f",
+        "* the search logic's input",
+        "cin ready_iso 0 5f",
+        "* the whole bench's tolerance set, which keeps the clock generator's edges resolved",
+        ".options reltol=1e-4 method=trap",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"tran 1n {stop:.6e} 0 0.5n",
+        "rusage time",
+        f"write startup.raw {saves}",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(corner: Corner, tap: int, code: int, steps: list[Step], folder) -> measure.RawPlot:
+    stop = steps[-1].start + steps[-1].hold if steps else SETTLED
+    deck = corner.deck(f"Namtick start-up at code {code}", body(corner.vdd, tap, code, steps, stop))
+    log = run(deck, "startup", folder)
+    cpu = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(),
+                     flags=re.MULTILINE)
+    if not cpu:
+        raise SimulationError(f"{log}: no analysis time")
+    print(f"startup code {code}: analysis CPU time {float(cpu[-1]) / 60:.1f} minutes",
+          file=sys.stderr)
+    return measure.read_raw(folder / "startup.raw")
+
+
+def clock_edges(plot: measure.RawPlot) -> np.ndarray:
+    """Rising edges of clk_out through half of the supply at that moment."""
+    time = plot.scale.real
+    wave = plot["clk_out"].real - 0.5 * plot["vdda"].real
+    return measure.crossings(time, wave, 0.0)
+
+
+def startup_figures(plot: measure.RawPlot) -> dict:
+    """Settling and overshoot of the divider cycles in the start-up window."""
+    time = plot.scale.real
+    edges = clock_edges(plot)
+    edges = edges[edges <= SETTLED]
+    if len(edges) < 16 * (FINAL_CYCLES + 8) + 1:
+        raise measure.MeasureError(f"{len(edges)} clock edges before {SETTLED * 1e6:.0f} us")
+    groups = (len(edges) - 1) // 16
+    marks = edges[: groups * 16 + 1 : 16]
+    starts, freqs = marks[:-1], 16 / np.diff(marks)
+    final = float(freqs[-FINAL_CYCLES:].mean())
+    settle = measure.settle_time(starts, freqs, final, SETTLE_TOLERANCE)
+    ready = last_rise(plot, "xcore.ready", SETTLED)
+    return {
+        "final_mhz": final / 1e6,
+        "settle_us": settle * 1e6,
+        "overshoot_pct": measure.overshoot_pct(freqs, final),
+        "ready_us": ready * 1e6,
+        "release_us": last_rise(plot, "xcore.release", SETTLED) * 1e6,
+        "ready_to_settled_us": (settle - ready) * 1e6,
+    }
+
+
+def last_rise(plot: measure.RawPlot, node: str, before: float) -> float:
+    """Last rise of a flag through half the supply before a time, at which it must be high.
+
+    Early in the ramp the flags cross half of a supply of a few hundred millivolts at random,
+    so the last rise is the one that counts.
+    """
+    time = plot.scale.real
+    supply = plot["vdda"].real
+    flag = plot[node].real
+    rises = measure.crossings(time, flag - 0.5 * supply, 0.0)
+    rises = rises[rises < before]
+    if len(rises) == 0 or np.interp(before, time, flag) < 0.5 * np.interp(before, time, supply):
+        raise measure.MeasureError(f"{node} is not high at {before * 1e6:.1f} us")
+    return float(rises[-1])
+
+
+def step_figures(plot: measure.RawPlot, steps: list[Step], reference: float) -> dict:
+    """Release falls, and the deviation and recovery of the 16-period frequency at each edge."""
+    time = plot.scale.real
+    supply = plot["vdda"].real
+    release = plot["xcore.release"].real
+    first = steps[0].start
+    last_rise(plot, "xcore.release", first)
+    after = time >= first
+    figures = {
+        "release_falls": measure.falling_count(time, release, supply, after=first),
+        "release_low_share": float(np.min(release[after] / supply[after])),
+    }
+    starts, freqs = measure.sliding_frequencies(clock_edges(plot))
+    for step in steps:
+        # ngspice may end a hair before the last hold does
+        end = min(step.start + step.hold, time[-1])
+        deviation, recover = measure.step_response(starts, freqs, reference, step.start, end,
+                                                   STEP_TOLERANCE)
+        figures[f"{step.name}_pct"] = deviation
+        figures[f"{step.name}_recover_us"] = recover * 1e6
+    figures["step300_first_v"] = steps[0].level - steps[1].level
+    return figures
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, action="append",
+                        help="start-up only, at this kept code (repeatable)")
+    codes = parser.parse_args().code
+    corner = Corner()
+    tap = best_tap(corner)
+    print(f"tap = {tap}")
+
+    if not codes:
+        steps = steps_for(corner.vdd)
+        plot = simulate(corner, tap, CODE, steps, corner.folder)
+        figures = startup_figures(plot)
+        figures.update(step_figures(plot, steps, figures["final_mhz"] * 1e6))
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        return 0
+
+    for code in codes:
+        if not 0 <= code <= 127:
+            raise SystemExit(f"code {code} is not a 7-bit code")
+        plot = simulate(corner, tap, code, [], corner.folder / f"code{code}")
+        for name, value in startup_figures(plot).items():
+            print(f"code{code}_{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
