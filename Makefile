@@ -89,3 +89,11 @@ crossings: build
 	-$(SIGNOFF) sim benches/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings
 	mkdir -p doc/results
 	$(PYTHON) benches/crossings_report.py build/crossings/spec $(CROSSING_CORNERS) $(CROSSING_BENCHES)
+
+# Start-up at the kept codes 0 and 127 at ss_cold and ff_hot, outside CI
+.PHONY: wake
+wake: layout
+	rm -rf build/wake
+	$(SIGNOFF) sim $(CONFIG) wake --corner ss_cold,ff_hot -j 2 --out build/wake
+	mkdir -p doc/results
+	$(PYTHON) benches/wake_report.py build/wake/spec $$(git rev-parse --short HEAD) doc/results/wake.rst
