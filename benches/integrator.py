@@ -35,7 +35,10 @@ def body(tap: int, length: float) -> str:
     lines += [
         "* bias and V_REF at the corner's tap",
         "xbias vdda 0 ib ready readyb namtick_bias",
-        "xvref vdda 0 trim0 trim1 trim2 ready readyb vref vpre_a vpre_c namtick_vref",
+        "xvref vdda 0 trim0 trim1 trim2 vref namtick_vref",
+        "* the presets' sources are off once ready is up, and only their leakage reaches the pins",
+        "rpa vpre_a 0 1g",
+        "rpc vpre_c 0 1g",
         "cready ready 0 20f",
         "creadyb readyb 0 20f",
         "",
