@@ -42,19 +42,42 @@ vdda is up. The product's search then waits 1024 reference cycles, so a slow sup
 ended before the first trial. If ready falls during the search, the window closes, the code
 returns to 64 and the search starts over once ready is back, so a brown-out with the reference
 present costs only time. A wake from sleep starts no search: the code is kept, and lock rises
-again once clk_out has run 1024 cycles after ready. The wake ramp of vdda must last at most
-20 us, so that the count outlasts the rest of the ramp and the loop's settling.
+again once clk_out has run 1024 cycles after ready.
+
+Two supply ramps are bounded. The power-on ramp of vdda must last at most 2 ms, which the
+product's wait of 1024 reference cycles after ready covers. A wake ramp must last at most 10 us,
+the ramp on which start-up is run: the release timer's ramp detector holds the presets only
+while vdda rises faster than about 0.1 V/us, so on a slower ramp the loop is let go before the
+ramp ends. The wake count also outlasts a 20 us ramp (testbench case "wake on a ramp"), but
+start-up on such a ramp was not run.
 
 At power-up the loop starts from two presets. vc comes from a replica of the VCO's V-to-I, which
 puts the VCO below its lock frequency at every corner, and the hold node V_A of the converter from
 its own switched divider. The OTA is biased at ready but held at its balance point, and a release
-timer in the core lets go of the OTA and both presets only once the OTA has settled and the
-supply ramp has ended, so the loop pulls in from below without overshoot.
+timer lets go of the OTA and both presets only once the OTA has settled and the supply ramp has
+ended, so the loop pulls in from below without overshoot. The whole power-up sequence (both
+presets, the release timer and the ready crossing into vddd) is one cell,
+`cells/namtick_startup.spice`. Once release is high it is latched until ready falls: the ramp
+detector reaches the timer capacitor only through a switch that release opens, and a weak pfet
+holds the capacitor at vdda, so a supply step after lock cannot re-engage the presets.
+
+A supply step after lock still moves clk_out, because the VCO's V-to-I and its hold capacitor are
+referred to vdda while vc is held by C_INT against V_F. Following a step would need another
+architecture (the integrating capacitor referred to vdda, or a regulated ring supply), so vdda
+should come from a quiet supply. The start-up bench measures the steps after its settled window;
+its figures are in the results below.
 
 The converter core is drawn in Magic (`layout/namtick_converter.tcl`), and every bench that uses
 it simulates its extracted netlist (capacitance only). R1 is res_high_po at 1.41 um, a width the
-kit's generator draws. Each locking bench finds the corner's best tap of the V_REF string itself,
-from the converter's own temperature null.
+kit's generator draws.
+
+The trim tap follows one rule, in `benches/trim.py`, which every bench that locks the loop uses:
+the tap whose k = x/(1-x) lies nearest the first-order temperature null
+k_null = (R2(85 C) - R2(-40 C)) / (R1(85 C) - R1(-40 C)) of the converter's own resistors. R1 and
+R2 are each taken from their own voltage drop and branch current, with V_F held by a source at
+two levels, so the V_REF string and the presets' leakage do not enter the null. The rule picks
+tap 6 at ss_cold, tap 3 at tt and tap 3 at ff_hot, and the converter is centred so that 16 MHz
+lies about 3.6% inside the locked range at both ends (code 0 at ss_cold, code 127 at ff_hot).
 
 ## Results
 
