@@ -35,6 +35,10 @@ BUGS = {
         "a window runs on to its end after ready falls",
         "assign searching = state != WAIT_READY && state != DONE;",
         "assign searching = state != WAIT_READY && state != DONE && state != COUNTING;"),
+    "ready_on_edges": (
+        "ready is sampled only on reference edges, so a drop between two edges is lost",
+        "assign ready_clear_n = rst_ref_n & ready;",
+        "assign ready_clear_n = rst_ref_n;"),
 }
 
 SUMMARY = re.compile(r"^(unknown_outputs|checks|failures) = (\d+)$")
@@ -163,6 +167,7 @@ def test_short_wake_count_misses_start_up(tmp_path):
     ("lock_through_sleep", {"sleep", "second sleep"}),
     ("search_at_wake", {"wake with a reference"}),
     ("counting_ignores_ready", {"brown-out", "brown-out without reference"}),
+    ("ready_on_edges", {"short drop"}),
 ])
 def test_bug_fails(tmp_path, name, cases):
     summary, passed, failed = run(build(tmp_path, BUILDS["run"], buggy_rtl(tmp_path, name)))

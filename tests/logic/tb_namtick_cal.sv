@@ -452,6 +452,40 @@ module tb_namtick_cal #(
                         name, lock_rises, gap / 1.0e3, new_windows));
     endtask
 
+    // ready drops for 0.2 us between two reference edges inside the third window, shorter than a
+    // reference cycle, as a brief brown-out of vdda would drop it
+    task automatic short_drop(input real position);
+        int expected;
+        target_position = position;
+        expected = nearer_code(position);
+        restart();
+        ready = 1'b1;
+        vco_on = 1'b1;
+        repeat (3) @(posedge dut.window);
+        @(posedge ref_clk);
+        #300;
+        cut_code = code;
+        cut_decided = 1'b0;
+        cut_watch = 1'b1;
+        lock_rises = 0;
+        first_code = 7'bx;
+        first_pending = 1'b1;
+        new_windows = 0;
+        ready = 1'b0;
+        #200 ready = 1'b1;
+        #(search_time);
+        first_pending = 1'b0;
+        cut_watch = 1'b0;
+        new_search = 1'b0;
+
+        check(!cut_decided, "short drop: no decision from the cut window");
+        check(first_code === 7'd64, $sformatf("short drop: search again from code %0d", first_code));
+        check(code === 7'(expected), $sformatf("short drop: code %0d, expected %0d", code, expected));
+        check(lock === 1'b1 && lock_rises == 1 && new_windows >= 7,
+              $sformatf("short drop: lock rose %0d times after %0d new windows", lock_rises,
+                        new_windows));
+    endtask
+
     // Sleep and wake
     bit   sleeping = 1'b0;
     bit   wake_trial = 1'b0;
@@ -569,6 +603,7 @@ module tb_namtick_cal #(
             late_ready(91.3);
             brown_out(45.05, 1'b1);
             brown_out(77.95, 1'b0);
+            short_drop(29.95);
         end else if (cases == "wake") begin
             sleep_wake(64.05);
         end else if (cases != "reset") begin
@@ -585,6 +620,7 @@ module tb_namtick_cal #(
             late_ready(91.3);
             brown_out(45.05, 1'b1);
             brown_out(77.95, 1'b0);
+            short_drop(29.95);
             stopped_reference(58.2);
             frozen(17.9);
             later_lock(40.2);
