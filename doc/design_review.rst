@@ -247,6 +247,89 @@ names what covers it now, or says that it was not run.
        C_H divider), and the timer then rests on a full capacitor.
      - Netlist; ``power`` at tt (58.2 uW in a scratch run of the whole bench with them)
 
+Review of the corner work and the drawn converter
+-------------------------------------------------
+
+The corners at each corner's tap, the start-up presets with a timed release and the drawn
+converter were read again as netlists, benches and logic, and two copies of the start-up deck
+were run at tt with supply steps. The cases below are the ones that held, with what went in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The trim tap was chosen on a null that divided by the deck's whole supply current, which
+       includes the V_REF string and the presets' leakage, so ff_hot picked tap 5 where its
+       true null lay at tap 1, and code 127 locked at 16.11 MHz there.
+     - high
+     - R1 and R2 come from their own voltage drops and branch currents, with V_F held by a
+       source at two levels. One tap rule in ``benches/trim.py`` serves every bench that
+       locks. R1 and R2 were lengthened together by 4.96%, which put 16 MHz 3.6% inside both
+       ends, and the drawn converter follows from the same lengths.
+     - ``tests/test_trim.py`` (known null, with and without 2 uA beside R1);
+       ``range_margin``; ``signoff/namtick_converter.toml`` (DRC, LVS, step, span)
+   * - release is not latched, so a supply step after lock could empty the timer capacitor
+       through the ramp detector and re-engage the presets with lock high.
+     - medium
+     - The ramp detector's mirror reaches the capacitor only through a switch that release
+       opens, and a weak pfet holds the capacitor at vdda until ready falls.
+     - ``supply_step_release`` at every corner (0.3 V in 1 us)
+   * - A fast supply step moves clk_out with lock high (+5.6% and -7.5% at tt for 50 mV in
+       100 ns), because the VCO is referred to vdda while vc is held against V_F.
+     - medium
+     - Measured and stated. Following the step needs another architecture.
+     - ``startup`` figures ``step50_*`` and ``step300_*`` at every corner; README
+   * - The search stopped watching ready once it had started, so a brown-out inside a window
+       froze a code counted on a collapsing supply, with nothing to restart it.
+     - high
+     - In every search state ready falling closes the window, returns the code to 64 and waits
+       for ready. A drop shorter than a reference cycle is held in the first synchroniser flop,
+       which ready clears at once.
+     - testbench cases "brown-out", "brown-out without reference" and "short drop", in
+       ``search_waits_for_ready``
+   * - The start-up rows ran at tap 3 at every corner, not at the tap in use, and no run
+       started from a kept code.
+     - medium
+     - The start-up bench takes its tap from the tap rule. ``make wake`` runs start-up at codes
+       0 and 127 at ss_cold and ff_hot.
+     - ``startup_settle``, ``startup_overshoot``; ``doc/results/wake.rst``
+   * - lock rose at wake while the supply was still below 1.5 V on a 1 ms ramp.
+     - medium
+     - The wake ramp is bounded at 10 us and the count of 1024 clk_out cycles runs from ready,
+       which outlasts that ramp and the settling after it.
+     - testbench case "wake on a ramp" (20 us ramp), in ``lock_waits_for_wake``;
+       ``doc/results/wake.rst``
+   * - The wake count of 2048 cycles was sized for a 45 MHz overshoot that no longer occurs.
+     - low
+     - 1024 cycles, checked against the recorded wake runs.
+     - ``lock_waits_for_wake``; ``doc/results/wake.rst``
+   * - The step rows measured code 0 to 1 and the carries 31, 63 and 95 only.
+     - medium
+     - The tuning and converter benches measure 0 to 1 and every carry 2^k - 1 to 2^k, and
+       print each step.
+     - ``tuning_step``, ``tuning_step_mismatch``, ``converter_step``
+   * - The phase-margin bench typed in stale resistor values and V_REF.
+     - medium
+     - The bench loads the OTA with the converter cell itself, held in phi1 at code 64 at the
+       tap in use, with R_eq on its switch node, V_REF from the string and the VCO's input.
+     - ``integrator_phase_margin`` at every corner
+   * - CI took 49.8 minutes, set by the whole bench at 37 to 43 CPU minutes a corner.
+     - high
+     - A trial of the transistor run takes 10 reference cycles instead of 13, the first trial
+       waits 7 cycles after ready, the run stops 7 us after lock, and each lock point needs
+       about three probe runs instead of six to eight.
+     - CI wall and CPU time in the README
+   * - Two ss_cold samples of the supply row under mismatch gave no figure, because the first
+       probe ran about 19% above lock and vc left the integrator's range.
+     - medium
+     - A probe whose vc reaches a rail counts as a drift of known sign and the search
+       brackets on. The first guess counts the corner's own unit cell.
+     - ``tests/test_roots.py`` (railed probe on either side); ``supply_sensitivity_mismatch``
+
 Review of the tap rule, the start-up cell and the latched release
 -----------------------------------------------------------------
 
