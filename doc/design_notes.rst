@@ -707,7 +707,10 @@ now start from an operating point with the presets held and let go of them at 1 
 release does, so V_REF starts at its tap. ``signoff sim supply --corner ss_cold --samples 10``
 then gave a figure for all ten samples, 0.156 to 0.896 %/V, with 0.326 %/V nominal (schematic,
 converter extracted, commit 6411db5). Sample 4 is the highest, and its 1.5 V point moved by
--0.011% against the ramped deck. The start-up bench ramps over 10 us, which lifts V_REF less,
+-0.011% against the ramped deck. The same runs at tt and ff_hot gave 0.150 to 0.757 %/V and
+0.188 to 0.888 %/V (tt at commit 643d916, ff_hot at 380e07e, which differs from it only in line
+breaks), so all 30 samples meet the row with today's OTA and the single string, and neither the
+eight strings nor a larger input pair was adopted. The start-up bench ramps over 10 us, which lifts V_REF less,
 and was not run with mismatch, so the slow mux there is not known.
 
 **The OTA lost gain at 0.42 V common mode at ff_hot.** With regular NMOS in the mirror the input
