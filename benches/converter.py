@@ -34,10 +34,12 @@ UNITS = 145.0
 FIRST_GUESS = 21e6
 
 # A root is found once the two runs nearest to it lie within 2.5% of each other and either
-# bracket it or one lies within 0.1% of it.
+# bracket it or one lies within 0.1% of it. Each run after the first two aims at one code, so a
+# group of three needs more runs than a pair, most at ff_hot, where code 0 locks a third above
+# FIRST_GUESS.
 BRACKET = 0.025
 NEAR = 1e-3
-RUNS = 6
+RUNS = 8
 
 
 def body(codes, frequency: float, vdd: float) -> tuple[str, float, float]:
