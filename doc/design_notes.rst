@@ -109,11 +109,16 @@ converter alone for the converter bench, at commit b15fc06):
      - 0.4349%
      - 0.4356%
 
-The carry from 1 to 2 is now the largest step in both benches and leaves 0.017 (tuning) and
-0.014 (converter) percentage points to the 0.7% row, where code 0 to 1 left 0.021. The tuning
-bench also reads 0.6716% from 2 to 3. The converter bench stops once its secant lies within 0.1%
-of a tried frequency, which is coarse against these margins, and it holds V_F at tap 3, not at
-the tap in use. Neither was changed.
+The carry from 1 to 2 is now the largest step in both benches and leaves 0.017 (tuning) and 0.014
+(converter) percentage points to the 0.7% row, where code 0 to 1 left 0.021. The tuning bench also
+reads 0.6716% from 2 to 3. The carry from 1 to 2 is the largest at the other corners too, 0.6909%
+(tuning) and 0.6922% (converter) at ss_cold and 0.6779% and 0.6786% at ff_hot, and five mismatch
+samples of the tuning bench at tt read 0.6851 to 0.6859% (the mismatch samples at commit fb00e0e,
+the converter at ss_cold at b6511ac, the rest at dc89bf4). The same tuning run at ff_hot gave a
+range margin of -1.21%, with code 127 at 16.19 MHz on tap 1, which waits for the converter to be
+re-centred on the corrected taps. The converter bench stops once its secant lies within 0.1% of a
+tried frequency, which is coarse against these margins, and it holds V_F at tap 3, not at the tap
+in use. Neither was changed.
 
 Loop
 ----
