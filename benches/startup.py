@@ -30,11 +30,11 @@ SMALL_STEP = 0.05
 SMALL_EDGE = 100e-9
 STEP_TOLERANCE = 0.006
 
-# Each level is held until the loop has settled within STEP_TOLERANCE at every corner. At ss_cold
-# the loop took more than 8 us to recover from either size of step, and after the step down to
-# 1.5 V it swung on to about +10% before its slow tail.
-LARGE_HOLD = 20e-6
-SMALL_HOLD = 12e-6
+# Each level is held until the loop is back within STEP_TOLERANCE at every corner, and a window
+# of 16 periods more. The slowest recoveries were 11.7 us from the 0.3 V steps and 7.6 us from
+# the 50 mV steps, both at ss_cold, where a window lasts 1.4 us.
+LARGE_HOLD = 16e-6
+SMALL_HOLD = 11e-6
 
 # a regulator's output resistance
 SOURCE_OHMS = 1
