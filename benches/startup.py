@@ -31,10 +31,11 @@ SMALL_EDGE = 100e-9
 STEP_TOLERANCE = 0.006
 
 # Each level is held until the loop is back within STEP_TOLERANCE at every corner, and a window
-# of 16 periods more. The slowest recoveries were 11.7 us from the 0.3 V steps and 7.6 us from
-# the 50 mV steps, both at ss_cold, where a window lasts 1.4 us.
+# of 16 periods more. The slowest recoveries were 11.7 us from the 0.3 V steps and 8.9 us from
+# the 50 mV steps, both at ss_cold, where a window lasts 1.4 us. The small step's figures move
+# with where its edge falls in the divider cycle (7.6 and 8.9 us in two runs at ss_cold).
 LARGE_HOLD = 16e-6
-SMALL_HOLD = 11e-6
+SMALL_HOLD = 12e-6
 
 # a regulator's output resistance
 SOURCE_OHMS = 1
