@@ -18,7 +18,7 @@ RAMP = 10e-6
 CODE = 64
 
 # start-up figures come from this window, the supply steps follow it
-SETTLED = 40e-6
+SETTLED = 36e-6
 SETTLE_TOLERANCE = 0.005
 FINAL_CYCLES = 4
 
@@ -30,12 +30,14 @@ SMALL_STEP = 0.05
 SMALL_EDGE = 100e-9
 STEP_TOLERANCE = 0.006
 
-# Each level is held until the loop is back within STEP_TOLERANCE at every corner, and a window
-# of 16 periods more. The slowest recoveries were 11.7 us from the 0.3 V steps and 8.9 us from
-# the 50 mV steps, both at ss_cold, where a window lasts 1.4 us. The small step's figures move
-# with where its edge falls in the divider cycle (7.6 and 8.9 us in two runs at ss_cold).
-LARGE_HOLD = 16e-6
+# The 50 mV pair, whose deviation and recovery the datasheet gives, runs at tt only, and each
+# level is held until the loop is back within STEP_TOLERANCE and a window more (the slowest
+# recovery seen was 8.9 us, at ss_cold). The 0.3 V pair follows at every corner. Its levels are
+# held only long enough for the release flag to show a fall and for the deviation's windows,
+# because recovering from it takes up to 12 us at ss_cold, and CPU time counts.
+SMALL_STEP_CORNERS = ("tt",)
 SMALL_HOLD = 12e-6
+LARGE_HOLD = 6e-6
 
 # a regulator's output resistance
 SOURCE_OHMS = 1
@@ -52,16 +54,19 @@ class Step:
     hold: float
 
 
-def steps_for(vdd: float) -> list[Step]:
-    """The large pair towards the middle of the supply range, then the small pair upwards."""
+def steps_for(vdd: float, small: bool) -> list[Step]:
+    """The small pair upwards where asked for, then the large pair towards the middle of the
+    supply range."""
     low, high = SUPPLY_RANGE
     large = -LARGE_STEP if vdd - LARGE_STEP >= low - 1e-9 else LARGE_STEP
     if not low - 1e-9 <= vdd + large <= high + 1e-9:
         raise SimulationError(f"a {LARGE_STEP} V step from {vdd} V leaves {low} to {high} V")
-    plan = [("step300_first", LARGE_EDGE, vdd + large, LARGE_HOLD),
-            ("step300_second", LARGE_EDGE, vdd, LARGE_HOLD),
-            ("step50_up", SMALL_EDGE, vdd + SMALL_STEP, SMALL_HOLD),
-            ("step50_down", SMALL_EDGE, vdd, SMALL_HOLD)]
+    plan = []
+    if small:
+        plan += [("step50_up", SMALL_EDGE, vdd + SMALL_STEP, SMALL_HOLD),
+                 ("step50_down", SMALL_EDGE, vdd, SMALL_HOLD)]
+    plan += [("step300_first", LARGE_EDGE, vdd + large, LARGE_HOLD),
+             ("step300_second", LARGE_EDGE, vdd, LARGE_HOLD)]
     steps, start = [], SETTLED
     for name, edge, level, hold in plan:
         steps.append(Step(name, start, edge, level, hold))
@@ -186,11 +191,16 @@ def step_figures(plot: measure.RawPlot, steps: list[Step], reference: float) -> 
     for step in steps:
         # ngspice may end a hair before the last hold does
         end = min(step.start + step.hold, time[-1])
-        deviation, recover = measure.step_response(starts, freqs, reference, step.start, end,
-                                                   STEP_TOLERANCE)
+        if step.name.startswith("step50"):
+            deviation, recover = measure.step_response(starts, freqs, reference, step.start,
+                                                       end, STEP_TOLERANCE)
+            figures[f"{step.name}_recover_us"] = recover * 1e6
+        else:
+            deviation = measure.step_deviation(starts, freqs, reference, step.start, end)
         figures[f"{step.name}_pct"] = deviation
-        figures[f"{step.name}_recover_us"] = recover * 1e6
-    figures["step300_first_v"] = steps[0].level - steps[1].level
+    # the last step returns to the corner's supply
+    large = next(step for step in steps if step.name == "step300_first")
+    figures["step300_first_v"] = large.level - steps[-1].level
     return figures
 
 
@@ -204,7 +214,7 @@ def main() -> int:
     print(f"tap = {tap}")
 
     if not codes:
-        steps = steps_for(corner.vdd)
+        steps = steps_for(corner.vdd, corner.name in SMALL_STEP_CORNERS)
         plot = simulate(corner, tap, CODE, steps, corner.folder)
         figures = startup_figures(plot)
         figures.update(step_figures(plot, steps, figures["final_mhz"] * 1e6))

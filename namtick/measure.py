@@ -350,29 +350,43 @@ def sliding_frequencies(edges, divide: int = 16):
     return edges[:-divide], divide / (edges[divide:] - edges[:-divide])
 
 
+def _step_windows(starts, freqs, reference: float, begin: float, end: float, divide: int,
+                  least: int):
+    starts = _finite("step response", starts)
+    freqs = _finite("step response", freqs)
+    if starts.shape != freqs.shape:
+        raise MeasureError("step response: times and frequencies differ in length")
+    if reference <= 0 or end <= begin:
+        raise MeasureError("step response needs a positive reference and a window that ends "
+                           "after it begins")
+    inside = (starts >= begin) & (starts + divide / freqs <= end)
+    if np.count_nonzero(inside) < least * divide:
+        raise MeasureError(f"step response: {np.count_nonzero(inside)} windows between "
+                           f"{begin:.4g} and {end:.4g}, {least * divide} needed")
+    return starts[inside], freqs[inside]
+
+
+def step_deviation(starts, freqs, reference: float, begin: float, end: float,
+                   divide: int = 16, least: int = 1) -> float:
+    """Largest deviation from reference, in percent with its sign, of the windows that start
+    at or after begin and end by end. A dip of 7% after a rise of 5% gives -7."""
+    _, values = _step_windows(starts, freqs, reference, begin, end, divide, least)
+    deviation = 100.0 * (values / reference - 1)
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
 def step_response(starts, freqs, reference: float, begin: float, end: float,
                   tolerance: float, divide: int = 16, least: int = 4) -> tuple[float, float]:
     """Largest deviation from reference, in percent with its sign, and the time from begin
     until the frequency stays within tolerance (a fraction) of reference.
 
     Only the windows that start at or after begin and end by end are counted, and there must
-    be at least least whole divider cycles of them. The deviation of the largest magnitude is
-    returned, so a dip of 7% after a rise of 5% gives -7.
+    be at least least whole divider cycles of them.
     """
-    starts = _finite("step response", starts)
-    freqs = _finite("step response", freqs)
-    if starts.shape != freqs.shape:
-        raise MeasureError("step response: times and frequencies differ in length")
-    if reference <= 0 or tolerance <= 0 or end <= begin:
-        raise MeasureError("step response needs a positive reference, a positive tolerance "
-                           "and a window that ends after it begins")
-    inside = (starts >= begin) & (starts + divide / freqs <= end)
-    if np.count_nonzero(inside) < least * divide:
-        raise MeasureError(f"step response: {np.count_nonzero(inside)} windows between "
-                           f"{begin:.4g} and {end:.4g}, {least * divide} needed")
-    times, values = starts[inside], freqs[inside]
-    deviation = 100.0 * (values / reference - 1)
-    worst = float(deviation[np.argmax(np.abs(deviation))])
+    if tolerance <= 0:
+        raise MeasureError("step response needs a positive tolerance")
+    times, values = _step_windows(starts, freqs, reference, begin, end, divide, least)
+    worst = step_deviation(starts, freqs, reference, begin, end, divide, least)
     settled = settle_time(times, values, reference, tolerance)
     return worst, settled - begin
 

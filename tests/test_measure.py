@@ -445,6 +445,26 @@ def test_step_response_fails_honestly():
         measure.step_response(starts, freqs[:-1], reference, 0.0, edges[-1], 0.006)
 
 
+def test_step_deviation_needs_no_recovery():
+    reference = 16e6
+    edges = edges_of([(reference, 2e-6), (reference * 1.05, 1e-6), (reference * 0.93, 3e-6)])
+    starts, freqs = measure.sliding_frequencies(edges)
+    assert measure.step_deviation(starts, freqs, reference, 2e-6, edges[-1]) == \
+        pytest.approx(-7.0, rel=1e-6)
+    rises = edges_of([(reference, 2e-6), (reference * 0.95, 1e-6), (reference * 1.08, 3e-6)])
+    starts, freqs = measure.sliding_frequencies(rises)
+    assert measure.step_deviation(starts, freqs, reference, 2e-6, rises[-1]) == \
+        pytest.approx(8.0, rel=1e-6)
+    with pytest.raises(MeasureError, match="windows"):
+        measure.step_deviation(starts, freqs, reference, 2e-6, 2e-6 + 20 / 16e6)
+    with pytest.raises(MeasureError):
+        measure.step_deviation(starts, freqs, -1.0, 2e-6, rises[-1])
+    garbled = freqs.copy()
+    garbled[3] = np.inf
+    with pytest.raises(MeasureError):
+        measure.step_deviation(starts, garbled, reference, 0.0, rises[-1])
+
+
 def test_falling_count_follows_the_supply():
     time = np.linspace(0, 10e-6, 10001)
     supply = np.where(time < 5e-6, 1.8, 1.5)

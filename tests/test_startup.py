@@ -27,7 +27,7 @@ def supply_wave(time, steps):
 
 def made_up_run(segments, release_at=20e-6, release_dips=(), clock_stops=None):
     """A run whose clock follows (start time, frequency) segments."""
-    steps = startup.steps_for(VDD)
+    steps = startup.steps_for(VDD, True)
     stop = steps[-1].start + steps[-1].hold
     time = np.arange(0.0, stop + STEP / 2, STEP)
     supply = supply_wave(time, steps)
@@ -53,23 +53,27 @@ def made_up_run(segments, release_at=20e-6, release_dips=(), clock_stops=None):
 def excursions(shares):
     """The clock at REFERENCE but for 2 us at each share after each supply step."""
     segments = []
-    for step, share in zip(startup.steps_for(VDD), shares):
+    for step, share in zip(startup.steps_for(VDD, True), shares):
         segments += [(step.start, REFERENCE * (1 + share)), (step.start + 2e-6, REFERENCE)]
     return segments
 
 
-SHARES = (0.05, -0.04, 0.06, -0.07)
+NAMES = ("step50_up", "step50_down", "step300_first", "step300_second")
+SHARES = (0.06, -0.07, 0.05, -0.04)
 SEGMENTS = [(0.0, 10e6), (15e-6, 16.5e6), (17e-6, REFERENCE)] + excursions(SHARES)
 
 
 def test_steps_stay_in_the_supply_range():
     for vdd, first in ((1.8, 1.5), (1.95, 1.65), (1.5, 1.8)):
-        steps = startup.steps_for(vdd)
-        assert [step.level for step in steps] == pytest.approx([first, vdd, vdd + 0.05, vdd])
-        assert steps[0].start == startup.SETTLED
-        starts = [step.start + step.hold for step in steps[:-1]]
-        assert [step.start for step in steps[1:]] == pytest.approx(starts)
-        assert min(step.hold for step in steps) >= 8e-6
+        for small in (True, False):
+            steps = startup.steps_for(vdd, small)
+            levels = ([vdd + 0.05, vdd] if small else []) + [first, vdd]
+            assert [step.level for step in steps] == pytest.approx(levels)
+            assert steps[0].start == startup.SETTLED
+            starts = [step.start + step.hold for step in steps[:-1]]
+            assert [step.start for step in steps[1:]] == pytest.approx(starts)
+            for step in steps:
+                assert step.hold >= (8e-6 if step.name.startswith("step50") else 5e-6)
 
 
 def test_startup_and_step_figures():
@@ -84,10 +88,13 @@ def test_startup_and_step_figures():
     figures = startup.step_figures(plot, steps, REFERENCE)
     assert figures["release_falls"] == 0
     assert figures["step300_first_v"] == pytest.approx(-0.3)
-    for name, share in zip(("step300_first", "step300_second", "step50_up", "step50_down"), SHARES):
+    for name, share in zip(NAMES, SHARES):
         assert figures[f"{name}_pct"] == pytest.approx(100 * share, rel=2e-3)
-        # the frequency returns 2 us after the edge, less the one stepped period a window may hold
+    # the frequency returns 2 us after the edge, less the one stepped period a window may hold
+    for name in NAMES[:2]:
         assert figures[f"{name}_recover_us"] == pytest.approx(2.0 - 1 / 16, abs=0.1)
+    assert not any(name.startswith("step300") and name.endswith("recover_us")
+                   for name in figures)
 
 
 def test_release_falls_are_counted():
@@ -103,6 +110,6 @@ def test_release_must_rise_before_the_steps(release_at):
 
 
 def test_a_stalled_clock_fails():
-    plot, steps = made_up_run(SEGMENTS, clock_stops=85e-6)
+    plot, steps = made_up_run(SEGMENTS, clock_stops=63e-6)
     with pytest.raises(MeasureError):
         startup.step_figures(plot, steps, REFERENCE)
