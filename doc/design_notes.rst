@@ -486,6 +486,23 @@ because the hold and its switch are unchanged.
 31.6 minutes of wall time with other runs on the machine, against the default of 30, so a CI run
 could fail on time alone. The bench now has a 60-minute time-out.
 
+**The supply steps doubled the start-up bench's cost.** Holding every level until the loop had
+recovered within 0.6% (16 us after each 0.3 V step, 12 us after each 50 mV step) made the run
+96 us long, and one ss_cold run took 24.5 to 30.9 CPU minutes on a loaded machine. The bench now
+runs the 50 mV pair, whose deviation and recovery the README and datasheet give, at tt only, and
+then the 0.3 V pair at every corner with 6 us holds, which is enough to see a fall of release and
+to take the deviation over 16-period windows. The recovery from a 0.3 V step is not measured in
+CI. The run is 48 us at ss_cold and ff_hot and 72 us at tt. At ss_cold it took 13.5 CPU minutes
+(``signoff sim startup --corner ss_cold``, schematic with the extracted converter, shared
+machine) and gave release_falls 0 and deviations of +53.1% and -38.5%.
+
+**Start-up at ss_cold settles later at the true tap.** The same run gave settle_us 26.65 us and an
+overshoot of 1.05%, against 22.2 us and 0.003% in the CI run of aab1198 at the biased tap. ready
+rose at 10.5 us and release at 16.1 us, so the loop took 10.6 us after release. Both rows are
+still met, with 3.3 us and 0.95% of margin. The tap and the 5% longer resistors lower the loop
+gain at ss_cold by about 8%, which slows the loop, and a smaller C_INT would win it back, but
+that needs the phase margin, start-up and whole benches at every corner again and was not tried.
+
 **The lock-point search spent about seven probe runs a point.** Each round probed two
 frequencies a code, and every lock point started afresh from two probes 1% apart. The search
 (``namtick/roots.py``) now probes one frequency a round and aims it 0.001% past its estimate, on
