@@ -22,6 +22,10 @@ SETTLED = 36e-6
 SETTLE_TOLERANCE = 0.005
 FINAL_CYCLES = 4
 
+# A wake from a kept code starts further from lock than code 64 does, and at ss_cold it had not
+# settled by 36 us, so the wake runs take a longer window.
+WAKE_WINDOW = 60e-6
+
 # supply steps after lock
 SUPPLY_RANGE = (1.5, 1.95)
 LARGE_STEP = 0.3
@@ -116,8 +120,9 @@ def body(vdd: float, tap: int, code: int, steps: list[Step], stop: float) -> str
     return "\n".join(lines)
 
 
-def simulate(corner: Corner, tap: int, code: int, steps: list[Step], folder) -> measure.RawPlot:
-    stop = steps[-1].start + steps[-1].hold if steps else SETTLED
+def simulate(corner: Corner, tap: int, code: int, steps: list[Step], folder,
+             window: float = SETTLED) -> measure.RawPlot:
+    stop = steps[-1].start + steps[-1].hold if steps else window
     deck = corner.deck(f"Namtick start-up at code {code}", body(corner.vdd, tap, code, steps, stop))
     log = run(deck, "startup", folder)
     cpu = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(),
@@ -136,25 +141,25 @@ def clock_edges(plot: measure.RawPlot) -> np.ndarray:
     return measure.crossings(time, wave, 0.0)
 
 
-def startup_figures(plot: measure.RawPlot) -> dict:
+def startup_figures(plot: measure.RawPlot, window: float = SETTLED) -> dict:
     """Settling and overshoot of the divider cycles in the start-up window."""
     time = plot.scale.real
     edges = clock_edges(plot)
-    edges = edges[edges <= SETTLED]
+    edges = edges[edges <= window]
     if len(edges) < 16 * (FINAL_CYCLES + 8) + 1:
-        raise measure.MeasureError(f"{len(edges)} clock edges before {SETTLED * 1e6:.0f} us")
+        raise measure.MeasureError(f"{len(edges)} clock edges before {window * 1e6:.0f} us")
     groups = (len(edges) - 1) // 16
     marks = edges[: groups * 16 + 1 : 16]
     starts, freqs = marks[:-1], 16 / np.diff(marks)
     final = float(freqs[-FINAL_CYCLES:].mean())
     settle = measure.settle_time(starts, freqs, final, SETTLE_TOLERANCE)
-    ready = last_rise(plot, "xcore.ready", SETTLED)
+    ready = last_rise(plot, "xcore.ready", window)
     return {
         "final_mhz": final / 1e6,
         "settle_us": settle * 1e6,
         "overshoot_pct": measure.overshoot_pct(freqs, final),
         "ready_us": ready * 1e6,
-        "release_us": last_rise(plot, "xcore.release", SETTLED) * 1e6,
+        "release_us": last_rise(plot, "xcore.release", window) * 1e6,
         "ready_to_settled_us": (settle - ready) * 1e6,
     }
 
@@ -225,8 +230,8 @@ def main() -> int:
     for code in codes:
         if not 0 <= code <= 127:
             raise SystemExit(f"code {code} is not a 7-bit code")
-        plot = simulate(corner, tap, code, [], corner.folder / f"code{code}")
-        for name, value in startup_figures(plot).items():
+        plot = simulate(corner, tap, code, [], corner.folder / f"code{code}", WAKE_WINDOW)
+        for name, value in startup_figures(plot, WAKE_WINDOW).items():
             print(f"code{code}_{name} = {value:.4f}")
     return 0
 
