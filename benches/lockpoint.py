@@ -36,6 +36,11 @@ CYCLES = 3
 # integrator start, as a share of vdda
 START_SWING = 0.48
 
+# The bias has ready up at the operating point, so the start-up cell's C_H divider (3 of 21
+# units, 7.7 kOhm) would be off and its output float, to vdda at tt. A source stands in for it.
+PRESET_A = 3 / 21
+PRESET_OHMS = 7.7e3
+
 # edges and output resistance of the clock generator's buffers
 EDGE = 0.3e-9
 DRIVER = 300
@@ -98,8 +103,9 @@ def body(probes, vdd: float, tap: int) -> tuple[str, float]:
             phase(clocks[5], vdd, period, 8, 1, True),
             f"xbias{index} vdda 0 ib{index} ready{index} readyb{index} namtick_bias",
             f"xvref{index} vdda 0 trim0 trim1 trim2 vref{index} namtick_vref",
-            f"xstart{index} vdda vdda 0 ib{index} ready{index} readyb{index} release{index} "
-            f"releaseb{index} vpre_a{index} vpre_unused{index} ready_iso{index} namtick_startup",
+            "* the C_H preset, as the start-up cell's divider gives it before release",
+            f"vprea{index} vpre_as{index} 0 {PRESET_A * vdd}",
+            f"rprea{index} vpre_as{index} vpre_a{index} {PRESET_OHMS}",
             f"xconv{index} vdda 0 vf{index} {' '.join(clocks[:4])} {pins}",
             f"+ release releaseb vc{index} vpre_a{index} vpre_c namtick_converter",
             f"xota{index} vdda 0 vref{index} vf{index} vc{index} ib{index} release releaseb "

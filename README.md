@@ -168,6 +168,7 @@ Longer runs are make targets whose results are recorded in `doc/results/`:
 | `make whole-tight` | the whole bench at tt at its own tolerance set and at reltol 3e-5 with 0.25 ns (`whole_tight_tt.txt`; the recorded pair of runs is `whole_tight_tt.rst`) |
 | `make code-step` | the frequency error in 4 us windows after a code step of 64 to 32 and back at tt, on held code lines (`code_step.txt`; the recorded run and the attempts are `code_step.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`crossings.rst`) |
+| `make wake` | start-up at the kept codes 0 and 127 at ss_cold and ff_hot, as at a wake (`wake.rst`) |
 | `make vco-curve` | the VCO tuning curve at ss_cold and ff_hot |
 | `make layout layout-png` | the converter GDS under build/layout and its picture in `doc/plots/layout.png` |
 
