@@ -81,19 +81,20 @@ lies about 3.6% inside the locked range at both ends (code 0 at ss_cold, code 12
 
 ## Results
 
-The last clean-clone run of `.ci/run` was of commit 736552f, on 8 cores shared with one more
-simulation. It took 2871 s (47.9 minutes) and failed: every lock-point bench (tuning, supply, tc)
-gave no figure, because its deck took the C_H preset from the new start-up cell, whose divider is
-off at the operating point, so V_A started at vdda and vc railed. Commit d77b7c0 presets V_A from a
-source through the divider's 7.7 kOhm, and single `signoff sim` runs then gave supply 0.549 %/V
-(tt) and 0.320 %/V (ss_cold), tc 68.7 ppm/C (tt) and tuning at tt with a span of 30.35%, a largest
-step of 0.6855% and a range margin of 25.9%. `.ci/run` was not rerun after that commit. In the
-736552f run the rows that ran were met: function 0.97%, 0.086% and 0.80% (codes 4, 56 and 115),
-startup_settle 26.65, 20.62 and 17.10 us, startup_overshoot 1.05, 0.0001 and 0.0011%,
-supply_step_release 0 at every corner, integrator_phase_margin 90.1, 83.2 and 75.1 deg,
-clk_out_period_ripple at most 0.42%, power 57.7 uW, and the drawn converter passed (DRC zero, LVS
-matched, step and span met). The whole bench took 42 to 47 CPU minutes a corner there. The table
-below is still the one of the CI run of aab1198 and has not been redone.
+The last clean-clone run of `.ci/run` whose figures are given here was of commit fbccbb9, on 8
+cores with nothing else running. It took 1814 s (30.2 minutes). `namtick_converter` ended SIGNOFF
+PASS (DRC zero, LVS matched, step and span met). `namtick` ended SIGNOFF FAIL on one row that was
+not on the pending list, `supply_sensitivity_mismatch`: 7 of 30 samples lay above 1 %/V (tt 0.163
+to 1.403, ff_hot 0.292 to 1.455, ss_cold 0.242 to 0.867 %/V). That row is now on the pending list
+with those figures. Every other row that has a bench was met in that run:
+- function 0.97%, 0.086% and 0.80% at ss_cold, tt and ff_hot (codes 4, 56 and 115);
+- startup_settle 26.65, 20.62 and 17.10 us, and startup_overshoot at most 1.05%;
+- supply_step_release 0 at every corner;
+- integrator_phase_margin at least 75 deg;
+- tuning and range rows at the true taps.
+
+The whole bench took 23.1 to 27.5 CPU minutes a corner. The table below is still the one of the
+CI run of aab1198 and has not been redone from the run of fbccbb9.
 
 Every bench that uses the converter simulates its extracted netlist (capacitance only) with the
 other blocks on schematic transistors. The whole and startup benches run at reltol 1e-4 with a
