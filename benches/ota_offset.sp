@@ -14,7 +14,7 @@ cready ready 0 20f
 creadyb readyb 0 20f
 vcm cm 0 dc {vcm}
 vdiff dm cm dc 0
-xrinp dm inp 0 sky130_fd_pr__res_high_po w=1 l=578 $ 215 k, the tap string at tap 3
+xrinp dm inp 0 sky130_fd_pr__res_high_po w=1 l=74 $ 27.5 k, the w = 8 string and the mux at tap 3
 xrinn cm inn 0 sky130_fd_pr__res_high_po w=1 l=113 $ 42 k, R1 parallel R2 at V_F
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ vc carries no DC current
 
@@ -26,7 +26,7 @@ creadybias readybias 0 20f
 creadybbias readybbias 0 20f
 xoff vdda 0 refoff vfoff vcoff iboff readyoff readyboff namtick_ota
 xintoff vfoff vcoff 0 namtick_integrator
-xrrefoff cm refoff 0 sky130_fd_pr__res_high_po w=1 l=578
+xrrefoff cm refoff 0 sky130_fd_pr__res_high_po w=1 l=74
 xrvfoff cm vfoff 0 sky130_fd_pr__res_high_po w=1 l=113
 vreadyoff readyoffs 0 pulse(0 {vdd} 3u 20n 20n 1 2)
 rreadyoff readyoffs readyoff 1k
@@ -41,7 +41,7 @@ creadyslew readyslew 0 20f
 creadybslew readybslew 0 20f
 xslew vdda 0 inslew cm outslew ibslew readyslew readybslew namtick_ota
 vstep step 0 pulse({vcm-100m} {vcm+100m} 10u 20n 20n 15u 30u)
-xrstep step inslew 0 sky130_fd_pr__res_high_po w=1 l=578
+xrstep step inslew 0 sky130_fd_pr__res_high_po w=1 l=74
 xcslew outslew 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, as C_INT
 
 * vc preset: 0.8 vdda through 1.6 kOhm and its switch, off once ready is high

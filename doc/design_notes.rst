@@ -613,7 +613,7 @@ ss_cold). Tying the bulk to the tail coupled V_F into V_REF and cost some 30 deg
 
 **The OTA's offset spread is 0.67 mV, held back by V_REF's source resistance.** The kit gives
 pfet_01v8_lvt a threshold spread of 10.9 mV um, so the budget of about 0.3 mV needs some 2000 um2
-a side or more, which the 215 kOhm string cannot settle. The second attempt, in the design, has
+a side or more, which the 215 kOhm string cannot settle. The second attempt, in the design until the third went in, had
 600 um2 a side of pfet_01v8_lvt (two w = 20, l = 15) with the bulk on vdda, a strong-inversion lvt
 mirror of two w = 6, l = 20 in series a side, a w = 4, l = 4 second-stage sink for zero systematic
 offset, a 6 uA load, a 1.8 pF and 150 kOhm Miller network, and clamps that short d2 to d1 and cut
@@ -688,6 +688,61 @@ temperature benches and the mismatch runs at ss_cold and ff_hot were not run on 
 offset and the tt samples show that a plain two-stage OTA can meet the row once V_REF is stiff,
 and the change waits for the re-centred converter. The slew up of ``ota_offset`` fell to 0.10 V/us at
 ss_cold, and one ss_cold sample found no crossing within its 25 us window.
+
+**The third attempt went into the design once the range was re-centred.** With the converter
+re-centred at the true taps (see the notes below) the clean-clone CI run of fbccbb9, still with
+the 600 um2 pair and one string, read 7 of 30 supply samples over 1 %/V: 0.163 to 1.403 %/V at
+tt and 0.292 to 1.455 %/V at ff_hot (schematic, converter extracted). Before the re-centring the
+same seeds had read 0.150 to 0.757 and 0.188 to 0.888 %/V; why the spread widened was not
+found. With sigma(Vos) of 0.67 mV the analysis above allows such a spread, so the eight strings
+and the 6000 um2 pair of the third attempt went in as they were run then: the strings as eight
+instances of ``namtick_vref_string``, mux gates of w = 2, a 4 uA tail, a w = 12, l = 20 mirror
+and a 6 pF, 150 kOhm Miller network. ``signoff sim supply --samples 10`` on that tree
+(schematic, converter extracted) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - 10 samples
+     - Taps of the samples
+   * - ss_cold
+     - 0.413 %/V
+     - 0.130 to 0.639 %/V
+     - 6 to 7
+   * - tt
+     - 0.492 %/V
+     - 0.223 to 0.667 %/V
+     - 3 to 4
+   * - ff_hot
+     - 0.546 %/V
+     - 0.318 to 0.735 %/V
+     - 3
+
+``ota_ac`` at tt read +0.024 mV of systematic offset and 90.7 dB, the integrator's margin was
+88.8 deg at tt and 78.5 deg at ff_hot, and ``ota_offset`` at tt slewed up at 0.22 V/us into
+C_INT (single runs, schematic). The V_REF strings add about 26 uW and the tail 2 uA.
+
+**One wide string in place of eight saves little CPU time.** With the eight strings the whole
+bench at ff_hot took 32.3 CPU minutes (``signoff sim whole --corner ff_hot``), against 27.5 in the
+CI run of fbccbb9. Each res_high_po brings an internal node and its parasitic capacitance, so
+eight strings add some 440 devices. Three copies of that corner's deck, cut to 14 us, took
+257.6 s with the eight strings, 224.7 s with one string of w = 1 and 220.8 s with one string of
+w = 8 (one ngspice thread each, run side by side). The string in the design is now one of w = 8:
+the same area, 18.8 uA against 18.9 uA at 1.8 V and 27 C, and, with its segments 0.65 um longer
+(l = 54.85), x at taps 0, 3 and 7 within 1e-5 of the w = 1 string at -40, 27 and 85 C (operating
+points at ff). The whole run at ff_hot on it then took 31.6 CPU minutes (code 116, 15.991 MHz,
+lock at 87.0 us, schematic with the extracted converter, alone on the machine), so the first
+14 us did not stand for the run, and the rest of the rise since fbccbb9 was not traced; the
+larger OTA is the other change in between. Its mismatch draws differ from those of the eight
+strings, so the supply samples were run again; the runs are below.
+
+``signoff sim supply --corner tt --samples 10`` with the w = 8 string (schematic, converter
+extracted) read 0.504 %/V at the nominal point on tap 3, and 0.350 to 0.834 %/V over the 10
+samples on taps 3 to 4, each sample with a figure after 12 to 14 probe runs. The widest sample
+is another draw than with the eight strings, whose samples read 0.223 to 0.667 %/V. ss_cold and
+ff_hot were not run on this string outside the CI run that the README names.
 
 **The null deck counts the string's current as R1's.** ``benches/trim.py`` takes R1 and R2 from
 the current of the deck's only supply, which also feeds the V_REF string. With one string (2 uA

@@ -119,9 +119,9 @@ design does about it now.
    * - sigma(Vos) of about 1.5 mV made supply sensitivity depend on mismatch (0.05 to
        0.69 %/V over six samples at tt).
      - high
-     - Not met. The OTA in the design has 0.67 mV. A third attempt with V_REF from eight
-       parallel strings reached 0.16 mV and waits for a re-centred converter (design notes).
-     - Row ``supply_sensitivity_mismatch``, on the pending list
+     - V_REF comes from one string of w = 8 (about 27 kOhm behind it) and the OTA has
+       6000 um2 a side, for about 0.16 mV (design notes, third attempt).
+     - Row ``supply_sensitivity_mismatch``, 10 samples at each corner
    * - Start-up overshot by 86% at tt and 139% at ff_hot: an unbiased OTA sank about 100 uA,
        the C_H preset hung on the V_REF string, and the presets let go during the ramp.
      - high

@@ -79,6 +79,12 @@ two levels, so the V_REF string and the presets' leakage do not enter the null. 
 tap 6 at ss_cold, tap 3 at tt and tap 3 at ff_hot, and the converter is centred so that 16 MHz
 lies about 3.6% inside the locked range at both ends (code 0 at ss_cold, code 127 at ff_hot).
 
+V_REF comes from one res_high_po string of w = 8 (about 96 kOhm, 19 uA at 1.8 V), so about
+27 kOhm lies behind the mux at the typical tap, and the OTA's input pair of pfet_01v8_lvt has
+6000 um2 a side. The pair's offset spread, about 0.2 mV, is what sets the supply sensitivity
+under mismatch; the wide string lets V_REF follow a 1 us supply ramp across the pair's gate
+capacitance.
+
 ## Results
 
 The last clean-clone run of `.ci/run` whose figures are given here was of commit fbccbb9, on 8
