@@ -742,7 +742,15 @@ strings, so the supply samples were run again; the runs are below.
 extracted) read 0.504 %/V at the nominal point on tap 3, and 0.350 to 0.834 %/V over the 10
 samples on taps 3 to 4, each sample with a figure after 12 to 14 probe runs. The widest sample
 is another draw than with the eight strings, whose samples read 0.223 to 0.667 %/V. ss_cold and
-ff_hot were not run on this string outside the CI run that the README names.
+ff_hot were run on this string only in the clean-clone CI run of 01bff93, where every one of the
+30 samples gave a figure and met the row: 0.298 to 0.829 %/V at ss_cold, 0.350 to 0.834 at tt
+and 0.448 to 0.884 at ff_hot, so ``supply_sensitivity_mismatch`` left the pending list. The same
+run took 34.0, 35.0 and 37.8 CPU minutes for the whole bench at ss_cold, tt and ff_hot, and the
+CI run 2548 s in all.
+Two copies of that run's ff_hot deck, cut to 14 us and run side by side, took 325.2 s as they
+were and 288.8 s with the OTA of fbccbb9 (600 um2 a side) put back, so the larger OTA accounts
+for about a tenth of that stretch; the same cut of the deck had taken 220.8 s in the first study
+above, on another day's run, so these short runs compare only within one pair.
 
 **The null deck counts the string's current as R1's.** ``benches/trim.py`` takes R1 and R2 from
 the current of the deck's only supply, which also feeds the V_REF string. With one string (2 uA

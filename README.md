@@ -77,7 +77,8 @@ k_null = (R2(85 C) - R2(-40 C)) / (R1(85 C) - R1(-40 C)) of the converter's own 
 R2 are each taken from their own voltage drop and branch current, with V_F held by a source at
 two levels, so the V_REF string and the presets' leakage do not enter the null. The rule picks
 tap 6 at ss_cold, tap 3 at tt and tap 3 at ff_hot, and the converter is centred so that 16 MHz
-lies about 3.6% inside the locked range at both ends (code 0 at ss_cold, code 127 at ff_hot).
+lies inside the locked range at both ends, by 3.1% at code 0 at ss_cold and 4.0% at code 127 at
+ff_hot (`range_margin` in the run below).
 
 V_REF comes from one res_high_po string of w = 8 (about 96 kOhm, 19 uA at 1.8 V), so about
 27 kOhm lies behind the mux at the typical tap, and the OTA's input pair of pfet_01v8_lvt has
@@ -87,75 +88,110 @@ capacitance.
 
 ## Results
 
-The last clean-clone run of `.ci/run` whose figures are given here was of commit fbccbb9, on 8
-cores with nothing else running. It took 1814 s (30.2 minutes). `namtick_converter` ended SIGNOFF
-PASS (DRC zero, LVS matched, step and span met). `namtick` ended SIGNOFF FAIL on one row that was
-not on the pending list, `supply_sensitivity_mismatch`: 7 of 30 samples lay above 1 %/V (tt 0.163
-to 1.403, ff_hot 0.292 to 1.455, ss_cold 0.242 to 0.867 %/V). That row is now on the pending list
-with those figures. Every other row that has a bench was met in that run:
-- function 0.97%, 0.086% and 0.80% at ss_cold, tt and ff_hot (codes 4, 56 and 115);
-- startup_settle 26.65, 20.62 and 17.10 us, and startup_overshoot at most 1.05%;
-- supply_step_release 0 at every corner;
-- integrator_phase_margin at least 75 deg;
-- tuning and range rows at the true taps.
+The figures below come from the clean-clone run of `.ci/run` on commit 01bff93, on 8 cores with
+nothing else running, which took 2548 s (42.5 minutes). `namtick_converter` ended SIGNOFF PASS
+(DRC zero, LVS matched, step and span met on the extracted layout). `namtick` ended SIGNOFF OPEN:
+22 of its 31 rows were met, and the 9 that failed are all on `signoff/pending` (the real-number
+model, the bench around it and the OpenROAD flow are not built). Only SIGNOFF PASS is signed off.
 
-The whole bench took 23.1 to 27.5 CPU minutes a corner. The table below is still the one of the
-CI run of aab1198 and has not been redone from the run of fbccbb9.
+The whole bench froze code 2 at ss_cold, 54 at tt and 116 at ff_hot, on taps 6, 3 and 3, with
+lock 88.0, 87.0 and 87.0 us into the run. Power with the search frozen is 86.5 uW at tt. Start-up
+settles in 28.45 us at ss_cold against a limit of 30. The rows nearest their limits are
+`tuning_span` at ff_hot (30.01% against at least 30) and `converter_step` at ss_cold (0.6936%
+against at most 0.7).
+After lock, a step of vdda by 50 mV in 100 ns at tt moves the 16-period frequency by +8.51%
+(up) and -8.51% (down), and it is back within 0.6% 6.00 and 6.03 us later; steps of 0.3 V in
+1 us moved it by +66.1% and -50.6% at ss_cold, -54.2% and +60.7% at tt and -37.0% and +36.6% at
+ff_hot, and release fell in none of them (`startup` bench). vdda should therefore come from a
+quiet supply.
 
-Every bench that uses the converter simulates its extracted netlist (capacitance only) with the
-other blocks on schematic transistors. The whole and startup benches run at reltol 1e-4 with a
-0.5 ns step (trap), the other benches at reltol 1e-4. Margin is the least distance from a limit
-over the corners and samples shown, negative where the row is missed.
+The table is printed by `python3 doc/results_table.py RUN/build/signoff` from the values that
+signoff wrote in that run. Every bench that uses the converter simulates its extracted netlist
+(capacitance only) with the other blocks on schematic transistors; signoff calls such a run
+"schematic", "layout" is the drawn converter alone, and "configured" marks the project's own
+command benches (the null deck and the logic testbenches). The whole and startup benches run at
+reltol 1e-4 with a 0.5 ns step (trap), the others at reltol 1e-4. A range in a cell is over the
+mismatch samples, whose count follows it. Margin is the least distance from a limit over all
+values shown.
 
-| Row | Limit | ss_cold | tt | ff_hot | Unit | Margin | Source |
+| Row | Limit | ss_cold | tt | ff_hot | Unit | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 2.5 | – | 0.1743 | – | % | 2.33 | schematic, converter extracted |
-| function | ≤ 2.5 | 1.194 | 0.1743 | 1.252 | % | 1.25 | schematic, converter extracted |
+| function_tt | ≤ 2.5 | – | 0.6339 | – | % | 1.866 | schematic |
+| function | ≤ 2.5 | 1.857 | 0.6339 | 0.0554 | % | 0.6434 | schematic |
 | code_vs_model | ≤ 4 | – | – | – | steps | – | – |
 | model_agreement | ≤ 0.3 | – | – | – | % | – | – |
-| power | ≤ 120 | – | 58.16 | – | uW | 61.8 | schematic, converter extracted |
+| power | ≤ 120 | – | 86.54 | – | uW | 33.46 | schematic |
 | calibration | ≥ 0.99 | – | – | – |  | – | – |
-| startup_settle | ≤ 30 | 22.15 | 18.70 | 16.52 | us | 7.85 | schematic, converter extracted |
-| startup_overshoot | ≤ 2 | 0.0031 | 0.0953 | 0.4703 | % | 1.53 | schematic, converter extracted |
-| bias_startup | ≤ 2 | 0.5688 | 0 | 0 | us | 1.43 | schematic |
-| temperature_coefficient | ≤ 250 | 52.95 | 51.79 | 62.25 | ppm/C | 188 | schematic, converter extracted |
-| temperature_coefficient_stretch | ≤ 100 (stretch) | 52.95 | 51.79 | 62.25 | ppm/C | – | schematic, converter extracted |
-| supply_sensitivity | ≤ 1 | 0.3481 | 0.5476 | 0.613 | %/V | 0.387 | schematic, converter extracted |
-| supply_sensitivity_stretch | ≤ 0.5 (stretch) | 0.3481 | 0.5476 | 0.613 | %/V | – | schematic, converter extracted |
-| supply_sensitivity_mismatch | ≤ 1 | 0.1455 to 0.3863 (8 of 10) | 0.1778 to 0.7648 | 0.1712 to 0.8361 | %/V | – | schematic, converter extracted |
-| tuning_step_mismatch | ≤ 0.7 | – | 0.671 to 0.6816 | – | % | 0.0184 | schematic, converter extracted |
-| integrator_phase_margin | ≥ 55 | 87.31 | 79.19 | 70.61 | deg | 15.6 | schematic |
-| tuning_span | ≥ 30 | 30.57 | 30.35 | 30.09 | % | 0.0893 | schematic, converter extracted |
-| tuning_step | ≤ 0.7 | 0.6853 | 0.6811 | 0.6862 | % | 0.0138 | schematic, converter extracted |
-| tap_span | ≥ 5 | 5.262 | 5.255 | 5.251 | % | 0.251 | schematic |
-| resistor_null | ≥ 0.28 and ≤ 0.4 | 0.3473 | 0.3373 | 0.3359 |  | 0.0527 | schematic, converter extracted |
+| startup_settle | ≤ 30 | 28.45 | 19.45 | 18.45 | us | 1.546 | schematic |
+| startup_overshoot | ≤ 2 | 1.342 | 0.3005 | 0.606 | % | 0.6577 | schematic |
+| bias_startup | ≤ 2 | 0.5691 | 0 | 0 | us | 1.431 | schematic |
+| temperature_coefficient | ≤ 250 | 71.76 | 68.45 | 66.34 | ppm/C | 178.2 | schematic |
+| temperature_coefficient_stretch | ≤ 100 (stretch) | 71.76 | 68.45 | 66.34 | ppm/C | – | schematic |
+| supply_sensitivity | ≤ 1 | 0.4174 | 0.5036 | 0.5455 | %/V | 0.4545 | schematic |
+| supply_sensitivity_stretch | ≤ 0.5 (stretch) | 0.4174 | 0.5036 | 0.5455 | %/V | – | schematic |
+| supply_sensitivity_mismatch | ≤ 1 | 0.2984 to 0.8288 (10) | 0.3496 to 0.8335 (10) | 0.4483 to 0.8836 (10) | %/V | 0.1164 | schematic |
+| tuning_step_mismatch | ≤ 0.7 | – | 0.6826 to 0.6826 (5) | – | % | 0.0174 | schematic |
+| integrator_phase_margin | ≥ 55 | 101 | 88.88 | 78.54 | deg | 23.54 | schematic |
+| tuning_span | ≥ 30 | 30.48 | 30.25 | 30.01 | % | 0.0103 | schematic |
+| tuning_step | ≤ 0.7 | 0.6892 | 0.6826 | 0.677 | % | 0.0108 | schematic |
+| tap_span | ≥ 5 | 5.31 | 5.302 | 5.299 | % | 0.2987 | schematic |
+| resistor_null | ≥ 0.28 and ≤ 0.4 | 0.3472 | 0.3372 | 0.3358 |  | 0.05279 | configured |
 | logic_bench | ≤ 0 | – | – | – |  | – | – |
-| logic_reset | ≤ 0 | – | 0 | – |  | 0 | RTL in Icarus |
+| logic_reset | ≤ 0 | – | 0 | – |  | 0 | configured |
 | flow_routing | ≤ 0 | – | – | – |  | – | – |
 | flow_setup_slow | ≥ 0 | – | – | – | ns | – | – |
 | flow_hold_slow | ≥ 0 | – | – | – | ns | – | – |
 | flow_setup_fast | ≥ 0 | – | – | – | ns | – | – |
 | flow_hold_fast | ≥ 0 | – | – | – | ns | – | – |
-| search_waits_for_ready | ≤ 0 | – | 0 | – |  | 0 | RTL in Icarus |
-| lock_waits_for_wake | ≤ 0 | – | 0 | – |  | 0 | RTL in Icarus |
-| range_margin | ≥ 1 | 1.883 | 27.36 | 11.58 | % | 0.883 | schematic, converter extracted |
-| clk_out_period_ripple | ≤ 1 | 0.1285 | 0.2407 | 0.4798 | % | 0.520 | schematic, converter extracted |
+| search_waits_for_ready | ≤ 0 | – | 0 | – |  | 0 | configured |
+| lock_waits_for_wake | ≤ 0 | – | 0 | – |  | 0 | configured |
+| range_margin | ≥ 1 | 3.074 | 26.21 | 4.038 | % | 2.074 | schematic |
+| clk_out_period_ripple | ≤ 1 | 0.3057 | 0.2431 | 0.4757 | % | 0.5243 | schematic |
 | phi1_whole_cycles | ≥ 6.99 and ≤ 7.01 | 6.997 | 6.995 | 6.995 |  | 0.00512 | schematic |
-| converter_step | ≤ 0.7 | 0.6831 | 0.6819 | 0.6785 | % | 0.0169 | extracted |
-| converter_span | ≥ 30 | 30.62 | 30.42 | 30.17 | % | 0.173 | extracted |
+| supply_step_release | ≤ 0 | 0 | 0 | 0 |  | 0 | schematic |
+| converter_step | ≤ 0.7 | 0.6936 | 0.6851 | 0.6784 | % | 0.0064 | layout |
+| converter_span | ≥ 30 | 30.62 | 30.42 | 30.17 | % | 0.1745 | layout |
 
-At ss_cold the whole bench froze code 1, at tt code 52 and at ff_hot code 92, each at its own
-best tap (6, 3 and 5), with lock 133 to 134 us after the ramp. Every mismatch sample of the supply
-bench that gave a figure lies within 1 %/V, but two samples at ss_cold gave none, because vc left
-the integrator's range at the first probe of the lock-point search, so
-`supply_sensitivity_mismatch` is not met in that run. The cause, found later, was the supply ramp
-of the lock-point decks, and with the fix every sample at ss_cold gives a figure (design notes).
-Rows without a figure wait for parts that are not built yet: the real-number model (`calibration`, `code_vs_model`, `model_agreement`), the bench around
-it (`logic_bench`) and the OpenROAD flow (`flow_*`). `range_margin`, `clk_out_period_ripple`,
-`phi1_whole_cycles`, `search_waits_for_ready` and `lock_waits_for_wake` are the project's own
+Rows without a figure wait for parts that are not built yet: the real-number model
+(`calibration`, `code_vs_model`, `model_agreement`), the bench around it (`logic_bench`) and the
+OpenROAD flow (`flow_*`). `range_margin`, `clk_out_period_ripple`, `phi1_whole_cycles`,
+`search_waits_for_ready`, `lock_waits_for_wake` and `supply_step_release` are the project's own
 rows, and `converter_step` and `converter_span` judge the drawn converter alone, with V_F held at
 V_REF. Plots drawn by `doc/plots.py` from the same run are in `doc/plots/` (tuning range and
 start-up at the three corners), with the layout.
+
+### Time of each bench
+
+The wall and CPU minutes of each bench in the same run, printed by
+`python3 doc/bench_times.py table`, from samples of /proc taken every 2 s by
+`python3 doc/bench_times.py watch` beside the run. A bench is a folder of the run; its CPU time
+sums its ngspice, Magic and Netgen processes. Processes shorter than 2 s and the Python of the
+command benches are not counted, and pytest (39 s) lies outside the table.
+
+| Bench | Wall minutes | CPU minutes |
+|---|---|---|
+| namtick/spec/whole | 37.8 | 101.5 |
+| namtick/spec/startup | 28.7 | 66.0 |
+| namtick/spec/supply | 24.6 | 47.8 |
+| namtick/spec/tuning | 15.7 | 44.7 |
+| namtick_converter/spec/converter | 6.0 | 9.8 |
+| namtick/spec/tc | 4.8 | 4.6 |
+| namtick/spec/clockgen | 2.5 | 3.2 |
+| namtick/spec/bias | 0.6 | 0.9 |
+| namtick/faults/bias_startup_dead | 0.2 | 0.7 |
+| namtick_converter/drc | 0.6 | 0.6 |
+| namtick_converter/faults/layout_bit0_pair | 0.5 | 0.5 |
+| namtick/spec/integrator | 0.5 | 0.4 |
+| namtick_converter/cells/namtick_converter | 0.4 | 0.4 |
+| namtick/cells/namtick_converter | 0.3 | 0.3 |
+| namtick/spec/taps | 0.0 | 0.0 |
+| all | 41.7 | 281.5 |
+
+The sign-off's simulations took 281.5 CPU minutes, within the 300 that the model's 200
+calibration samples are to share, which leaves them less than 20. The whole bench took 34.0,
+35.0 and 37.8 CPU minutes at ss_cold, tt and ff_hot (ngspice's own analysis time), against an
+aim of 25 a corner; it is the longest path of the run and stays on the pending list as
+`whole-cpu`.
 
 ## Using it
 
