@@ -88,7 +88,7 @@ xni2 trim2b trim2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 
 * Mux tree, trim0 level
 * The taps sit near 0.6 V and carry no DC current. w = 2 keeps the three gates in series near
-* 2 kOhm behind V_REF, beside the strings' 25 kOhm.
+* 2 kOhm behind V_REF, beside the string's 25 kOhm.
 xn00 tap0 trim0b m01 vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp00 tap0 trim0  m01 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn01 tap1 trim0  m01 vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

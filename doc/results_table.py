@@ -17,8 +17,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("ss_cold", "tt", "ff_hot")
-
-
 CONFIGS = {"namtick": ("namtick.limits.toml", "namtick.toml"),
            "namtick_converter": ("namtick_converter.toml",)}
 
