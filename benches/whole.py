@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """Whole circuit with the search logic, at the tap that the corner's temperature trim picks."""
 
-import os
 import re
 import sys
 
-from namtick.spice import ROOT, Corner, run
+from namtick.spice import ROOT, Corner, finish, start
 from trim import best_tap, trim_params
 
 import whole_post
+from corner_model import corner_params, model_search
+from search import RUN_TIMING
 
 DECK = ROOT / "benches" / "whole.sp"
 
@@ -37,14 +38,29 @@ def main() -> int:
     # the title, the core include and the end line come from the corner's deck
     body = [line for line in lines[1:] if not line.startswith(".include") and line != ".end"]
     body.append(trim_params(tap))
-    log = run(corner.deck(lines[0], "\n".join(body)), "whole", corner.folder)
+
+    # The model's block runs and its search go beside the transistor run, in their own
+    # folder, so that they add nothing to the longest path of the sign-off.
+    transistors = start(corner.deck(lines[0], "\n".join(body)), "whole", corner.folder)
+    model_folder = corner.folder / "model"
+    parameter_file = corner_params(corner, tap, model_folder)
+    model = model_search(model_folder, parameter_file, corner.vdd, RUN_TIMING)
+    log = finish(transistors)
     cpu = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(),
                      flags=re.MULTILINE)
     if not cpu:
         raise SystemExit(f"{log}: no analysis time")
     print(f"whole: analysis CPU time {float(cpu[-1]) / 60:.1f} minutes", file=sys.stderr)
-    os.environ["SIGNOFF_DIR"] = str(corner.folder)
-    return whole_post.main()
+    frozen = whole_post.figures(corner.folder / "whole.raw")
+
+    held = model_search(model_folder, parameter_file, corner.vdd, RUN_TIMING, code=frozen["code"])
+    error = 100 * (held["frequency_hz"] / frozen["frequency"] - 1)
+    print(f"model_code = {int(model['code'])}")
+    print(f"model_frequency_mhz = {held['frequency_hz'] / 1e6:.5f}")
+    print(f"code_error_steps = {abs(int(model['code']) - frozen['code'])}")
+    print(f"model_error_signed_pct = {error:.4f}")
+    print(f"model_error_pct = {abs(error):.4f}")
+    return 0
 
 
 if __name__ == "__main__":

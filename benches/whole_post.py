@@ -15,7 +15,13 @@ MEASURE = 6e-6
 
 
 def main() -> int:
-    plot = measure.read_raw(Path(os.environ["SIGNOFF_DIR"]) / "whole.raw")
+    figures(Path(os.environ["SIGNOFF_DIR"]) / "whole.raw")
+    return 0
+
+
+def figures(raw: Path) -> dict:
+    """Print the figures of the run and return the frozen code and frequency."""
+    plot = measure.read_raw(raw)
     time = plot.scale.real
     vdd = float(np.max(plot["vdda"].real))
     lock = plot["lock_pin"].real
@@ -47,7 +53,7 @@ def main() -> int:
     print(f"cal_error_pct = {measure.relative_error_pct(frequency, TARGET):.4f}")
     print(f"power_uw = {current * vdd * 1e6:.3f}")
     print(f"period_ripple_pct = {measure.ripple_pct(singles):.4f}")
-    return 0
+    return {"code": code, "frequency": frequency}
 
 
 if __name__ == "__main__":

@@ -62,15 +62,33 @@ class Corner:
 
 def run(deck: str, name: str, folder: Path) -> Path:
     """Run a deck in batch mode and return its log; raise on any failure."""
+    return finish(start(deck, name, folder))
+
+
+class Started:
+    """An ngspice run in the background."""
+
+    def __init__(self, process: subprocess.Popen, log_path: Path):
+        self.process = process
+        self.log_path = log_path
+
+
+def start(deck: str, name: str, folder: Path) -> Started:
+    """Start a deck in batch mode in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    check_log(log_path, result.returncode)
-    return log_path
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return Started(process, log_path)
+
+
+def finish(started: Started) -> Path:
+    """Wait for a run and return its log; raise on any failure."""
+    check_log(started.log_path, started.process.wait())
+    return started.log_path
 
 
 def check_log(log_path: Path, returncode: int) -> None:
