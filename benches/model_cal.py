@@ -29,7 +29,8 @@ def main() -> int:
     print(f"code = {int(result['code'])}")
     print(f"frequency_mhz = {result['frequency_hz'] / 1e6:.5f}")
     print(f"error_pct = {error:.4f}")
-    print(f"within = {int(abs(error) <= LIMIT_PCT)}")
+    print(f"lock = {int(result['lock'])}")
+    print(f"within = {int(result['lock'] == 1 and abs(error) <= LIMIT_PCT)}")
     return 0
 
 

@@ -25,6 +25,8 @@ def main() -> int:
                            ramp_ns=SETTLED_RAMP_NS)
     print(f"ramp_code = {int(ramped['code'])}")
     print(f"settled_code = {int(settled['code'])}")
+    if not (ramped["lock"] and settled["lock"]):
+        raise SimulationError("the model's search did not lock")
     print(f"ramp_lock_us = {ramped['lock_us']:.3f}")
     print(f"ramp_code_steps = {abs(int(ramped['code']) - int(settled['code']))}")
     return 0

@@ -43,8 +43,12 @@ def main() -> int:
     # folder, so that they add nothing to the longest path of the sign-off.
     transistors = start(corner.deck(lines[0], "\n".join(body)), "whole", corner.folder)
     model_folder = corner.folder / "model"
-    parameter_file = corner_params(corner, tap, model_folder)
-    model = model_search(model_folder, parameter_file, corner.vdd, RUN_TIMING)
+    try:
+        parameter_file = corner_params(corner, tap, model_folder)
+        model = model_search(model_folder, parameter_file, corner.vdd, RUN_TIMING)
+    except BaseException:
+        transistors.process.kill()
+        raise
     log = finish(transistors)
     cpu = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(),
                      flags=re.MULTILINE)
@@ -55,6 +59,8 @@ def main() -> int:
 
     held = model_search(model_folder, parameter_file, corner.vdd, RUN_TIMING, code=frozen["code"])
     error = 100 * (held["frequency_hz"] / frozen["frequency"] - 1)
+    if not model["lock"]:
+        raise SystemExit("the model's search did not lock")
     print(f"model_code = {int(model['code'])}")
     print(f"model_frequency_mhz = {held['frequency_hz'] / 1e6:.5f}")
     print(f"code_error_steps = {abs(int(model['code']) - frozen['code'])}")

@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 
 from namtick.spice import SimulationError
 
-# V_F forced at two levels either side of its lock value, for R1 and R2
-FORCED_X = (0.30, 0.38)
+# V_F forced near its lock value
+FORCED_X = 0.34
 
 # a frequency low enough that R2 in series with the array adds 4e-5 to its admittance
 AC_HZ = 1e3
@@ -20,9 +20,9 @@ CODES = [0] + [1 << bit for bit in range(7)]
 # VCO held at control levels, shares of vdda, from 16 MHz at 0.28 vdda (ss_cold) to 16 MHz at
 # 0.74 vdda (ff_hot). A level where the ring runs too slowly for the hold is left out.
 VCO_LEVELS = (0.15, 0.3, 0.45, 0.6, 0.75)
-VCO_HOLD = 0.5e-6
-VCO_SKIP = 0.15e-6
-VCO_STEP = 0.25e-9
+VCO_HOLD = 0.4e-6
+VCO_SKIP = 0.12e-6
+VCO_STEP = 0.5e-9
 
 # OTA follower level, as a share of vdda
 OTA_X = 0.34
@@ -31,7 +31,7 @@ OTA_X = 0.34
 def converter_lines(vdd: float) -> list[str]:
     """The converter with V_F forced, every switch and code bit on a source through 1 kOhm."""
     lines = [
-        f"vforce vf 0 dc {FORCED_X[0] * vdd} ac 1",
+        f"vforce vf 0 dc {FORCED_X * vdd} ac 1",
         "* switch phases, ready and code bits, each settable by alter",
     ]
     for name in ("phi1", "phi1b", "phi2", "phi2b", "ready", "readyb"):
@@ -43,7 +43,9 @@ def converter_lines(vdd: float) -> list[str]:
         "rvc vc 0 1meg",
         "rpa vpre_a 0 1meg",
         "rpc vpre_c 0 1meg",
-        f"xconv vdda 0 vf phi1 phi1b phi2 phi2b {bits} ready readyb vc vpre_a vpre_c "
+        "* the converter's own supply, whose current is R1's",
+        f"vddc vddc 0 {vdd}",
+        f"xconv vddc 0 vf phi1 phi1b phi2 phi2b {bits} ready readyb vc vpre_a vpre_c "
         "namtick_converter",
     ]
     return lines
@@ -60,15 +62,23 @@ def switches(vdd: float, phi1: bool, phi2: bool, code: int) -> list[str]:
     return lines
 
 
+def op_temps(temp: float, null_temps) -> list[float]:
+    """Temperatures of the operating points, the run's own last."""
+    return [point for point in null_temps if point != temp] + [temp]
+
+
 def deck_body(vdd: float, temp: float, null_temps=()) -> str:
     """Operating points and small-signal runs, each printing name = value.
 
-    R1 and R2 are taken at the run's temperature and at each of null_temps, for the tap rule,
+    R1 and R2 are taken at each of null_temps, for the tap rule, and at the run's temperature,
     so that the tap and the model see the same mismatch draw.
     """
-    lines = [f"vdd vdda 0 {vdd}"] + converter_lines(vdd)
+    lines = converter_lines(vdd)
 
-    # V_REF string, its trim pins on sources
+    # V_REF string, its trim pins at ground
+    # The string, the bias and the OTA have their own supply, which is turned off once they
+    # are read, so that the operating point under each small-signal run is the converter's.
+    lines.append(f"vdd vdda 0 {vdd}")
     for bit in range(3):
         lines.append(f"vt{bit} trim{bit} 0 0")
     lines.append("xvref vdda 0 trim0 trim1 trim2 vref namtick_vref")
@@ -82,27 +92,25 @@ def deck_body(vdd: float, temp: float, null_temps=()) -> str:
     ]
 
     # integrator network, vc at ground
-    lines += [f"vint vint 0 dc {FORCED_X[0] * vdd} ac 1", "xint vint 0 0 namtick_integrator"]
+    lines += [f"vint vint 0 dc {FORCED_X * vdd} ac 1", "xint vint 0 0 namtick_integrator"]
 
     # measurements
     lines += [".options reltol=1e-4", ".control", "set num_threads=1"]
-    # R1 and R2 from V_F at two levels, with both phases on so V_A drains through the array
+    # R1 from the converter's supply current and R2 from the rest of V_F's, with both phases on
+    # so that V_A drains through the array
     lines += switches(vdd, True, True, 0)
-    for index, point in enumerate(list(null_temps) + [temp]):
-        lines.append(f"option temp={point}")
-        suffix = f"_t{index}" if index < len(null_temps) else ""
-        for level, share in enumerate(FORCED_X):
-            names = [f"{name}_{level}{suffix}" for name in ("if", "va", "vf")]
-            lines += [f"alter vforce dc = {share * vdd}", "op",
-                      f"let {names[0]} = i(vforce)", f"let {names[1]} = v(xconv.va)",
-                      f"let {names[2]} = v(vf)", f"print {' '.join(names)}"]
+    for index, point in enumerate(op_temps(temp, null_temps)):
+        names = [f"{name}_t{index}" for name in ("ir1", "if", "va")]
+        lines += [f"option temp={point}", "op", f"let {names[0]} = -i(vddc)",
+                  f"let {names[1]} = i(vforce)", f"let {names[2]} = v(xconv.va)",
+                  f"print {' '.join(names)}"]
     lines += ["let ota_offset = v(follow) - v(cm)", "print ota_offset"]
-    for tap in range(8):
-        lines += [f"alter vt{bit} dc = {vdd if (tap >> bit) & 1 else 0}" for bit in range(3)]
-        lines += ["op", f"let x_tap{tap} = v(vref) / v(vdda)", f"print x_tap{tap}"]
+    lines += [f"let x_tap{tap} = v(xvref.tap{tap}) / v(vdda)" for tap in range(8)]
+    lines.append("print " + " ".join(f"x_tap{tap}" for tap in range(8)))
+    lines.append("alter vdd dc = 0")
 
     # array capacitance at each code, with the hold side alone and with C_R joined to it
-    lines.append(f"alter vforce dc = {FORCED_X[0] * vdd}")
+    lines.append(f"alter vforce dc = {FORCED_X * vdd}")
     for code in CODES:
         for phi1 in (False, True):
             name = f"c{int(phi1)}_{code}"
@@ -155,24 +163,17 @@ class Blocks:
 
 
 def value(log: str, name: str) -> float:
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, flags=re.MULTILINE)
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, flags=re.MULTILINE)
     if not found:
         raise SimulationError(f"no value of {name} in the block run")
     return float(found[-1])
 
 
-def resistors(log: str, vdd: float, suffix: str = "") -> tuple[float, float]:
-    """R1 and R2 from the two forced levels: i = (vdd - V)/R1 - (V - V_A)/R2."""
-    rows, currents = [], []
-    for level in range(len(FORCED_X)):
-        forced = value(log, f"vf_{level}{suffix}")
-        hold = value(log, f"va_{level}{suffix}")
-        rows.append((vdd - forced, -(forced - hold)))
-        currents.append(value(log, f"if_{level}{suffix}"))
-    (a, b), (c, d) = rows
-    det = a * d - b * c
-    g1 = (currents[0] * d - b * currents[1]) / det
-    g2 = (a * currents[1] - currents[0] * c) / det
-    if g1 <= 0 or g2 <= 0:
-        raise SimulationError(f"conductances {g1:.4g} and {g2:.4g} S")
-    return 1 / g1, 1 / g2
+def resistors(log: str, vdd: float, index: int) -> tuple[float, float]:
+    """R1 from its own current, R2 from what V_F passes on to V_A, at op_temps()[index]."""
+    forced = FORCED_X * vdd
+    through_r1 = value(log, f"ir1_t{index}")
+    through_r2 = through_r1 - value(log, f"if_t{index}")
+    if through_r1 <= 0 or through_r2 <= 0:
+        raise SimulationError(f"R1 carries {through_r1:.4g} A and R2 {through_r2:.4g} A")
+    return (vdd - forced) / through_r1, (forced - value(log, f"va_t{index}")) / through_r2

@@ -37,10 +37,11 @@ def block_params(corner: Corner, tap: int | None, folder: Path) -> dict:
     log = run(corner.deck("Namtick model blocks", blocks.deck_body(vdd, corner.temp, null_temps),
                           core=False), "blocks", folder)
     text = log.read_text(errors="replace")
-    r1, r2 = blocks.resistors(text, vdd)
+    temps = blocks.op_temps(corner.temp, null_temps)
+    r1, r2 = blocks.resistors(text, vdd, len(temps) - 1)
     x_taps = [blocks.value(text, f"x_tap{index}") for index in range(8)]
     if tap is None:
-        pairs = [blocks.resistors(text, vdd, f"_t{index}") for index in range(len(null_temps))]
+        pairs = [blocks.resistors(text, vdd, temps.index(point)) for point in null_temps]
         k_null = (pairs[2][1] - pairs[0][1]) / (pairs[2][0] - pairs[0][0])
         k_taps = [x / (1 - x) for x in x_taps]
         tap = trim.nearest_tap(k_taps, k_null)

@@ -29,18 +29,19 @@ def build(folder: Path, timing: dict) -> Path:
 
 
 def run(program: Path, params: Path, log: Path, **options) -> dict:
-    """Run the search (or a held code) and return code, frequency_hz and, after a search, lock_us."""
+    """Run the search (or a held code) and return code and frequency_hz, and after a search lock
+    (0 or 1) and, once locked, lock_us."""
     arguments = [f"+model_params={params}"] + [f"+{key}={value}" for key, value in options.items()]
     result = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout + result.stderr):
         raise SimulationError(f"{log}: the model run failed")
     figures = {}
-    for name in ("code", "frequency_hz", "lock_us"):
+    for name in ("code", "frequency_hz", "lock", "lock_us"):
         found = re.findall(rf"^{name} = ([-+0-9.eE]+)$", result.stdout, flags=re.MULTILINE)
         if found:
             figures[name] = float(found[-1])
-    needed = ("code", "frequency_hz") if "code" in options else ("code", "frequency_hz", "lock_us")
+    needed = ("code", "frequency_hz") if "code" in options else ("code", "frequency_hz", "lock")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise SimulationError(f"{log}: no {', '.join(missing)}")

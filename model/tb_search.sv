@@ -75,8 +75,9 @@ module tb_search #(
                 wait (lock);
                 #(timeout_ns);
             join_any
-            if (!lock) $fatal(1, "tb_search: no lock within %0.0f ns", timeout_ns);
-            $display("lock_us = %.3f", $realtime / 1000.0);
+            // a search that never locks is a result, measured at its frozen code
+            $display("lock = %0d", lock);
+            if (lock) $display("lock_us = %.3f", $realtime / 1000.0);
         end
         @(posedge clk_out);
         measuring = 1;

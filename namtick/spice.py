@@ -79,8 +79,11 @@ def start(deck: str, name: str, folder: Path) -> Started:
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+    # ngspice's notes go to stderr unbuffered, so a block-buffered stdout can be cut mid-line
+    # by one; stdbuf keeps every printed line whole.
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck_path.name], cwd=folder,
+                                   stdout=log,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     return Started(process, log_path)
 
