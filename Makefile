@@ -8,6 +8,7 @@ CONFIG := signoff/namtick.toml
 include mk/logic.mk
 include mk/vco_clockgen.mk
 include mk/layout.mk
+include mk/flow.mk
 
 .PHONY: all build sim test pytest signoff lock clean
 
