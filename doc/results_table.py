@@ -11,6 +11,8 @@ namtick rows "schematic" means that at least one cell ran from its schematic.
 """
 
 import csv
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -19,12 +21,52 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("ss_cold", "tt", "ff_hot")
 CONFIGS = {"namtick": ("namtick.limits.toml", "namtick.toml"),
            "namtick_converter": ("namtick_converter.toml",)}
+FIELDS = ["row", "where", "value", "unit", "netlist"]
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
 def rows(files: tuple[str, ...]) -> list[dict]:
     found = []
     for name in files:
         found += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+    return found
+
+
+def read_values(table: Path) -> list[dict]:
+    """The lines of one values.csv, each with its value as a number."""
+    if not table.is_file():
+        raise SystemExit(f"{table}: no values; run signoff first")
+    lines = []
+    with table.open(newline="") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != FIELDS:
+            raise SystemExit(f"{table}: the header is not {','.join(FIELDS)}")
+        for fields in reader:
+            place = f"{table}:{reader.line_num}"
+            if len(fields) != len(FIELDS):
+                raise SystemExit(f"{place}: {len(fields)} fields, {len(FIELDS)} expected")
+            line = dict(zip(FIELDS, fields))
+            try:
+                line["value"] = float(line["value"])
+            except ValueError:
+                raise SystemExit(f"{place}: value {line['value']!r} is not a number") from None
+            if not line["row"] or not line["where"] or not math.isfinite(line["value"]):
+                raise SystemExit(f"{place}: no row, no place or a value of {fields[2]}")
+            lines.append(line)
+    return lines
+
+
+def read_figures(log: Path) -> dict[str, float]:
+    """The "name = value" lines of a bench's log."""
+    found = {}
+    for line_number, line in enumerate(log.read_text().splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise SystemExit(f"{log}:{line_number}: {match[1]} is not a number") from None
     return found
 
 
@@ -57,17 +99,12 @@ def main() -> int:
     print("| Row | Limit | ss_cold | tt | ff_hot | Unit | Margin | Netlist |")
     print("|---|---|---|---|---|---|---|---|")
     for config, files in CONFIGS.items():
-        table = build / config / "spec" / "values.csv"
-        if not table.is_file():
-            raise SystemExit(f"{table}: no values; run signoff first")
         values: dict[str, dict[str, list[float]]] = {}
         netlists: dict[str, set[str]] = {}
-        with table.open() as handle:
-            for line in csv.DictReader(handle):
-                corner = line["where"].split()[0]
-                values.setdefault(line["row"], {}).setdefault(corner, []).append(
-                    float(line["value"]))
-                netlists.setdefault(line["row"], set()).add(line["netlist"])
+        for line in read_values(build / config / "spec" / "values.csv"):
+            corner = line["where"].split()[0]
+            values.setdefault(line["row"], {}).setdefault(corner, []).append(line["value"])
+            netlists.setdefault(line["row"], set()).add(line["netlist"])
         for row in rows(files):
             name = row["name"]
             by_corner = values.get(name, {})
