@@ -7,7 +7,7 @@ switched capacitor C_R, clocked at f/16, draws the current that two poly resisto
 resistors (res_high_po and res_generic_po) have temperature coefficients of the same sign, and
 their difference R_eq = x/(1-x)·R1 − R2 cancels the first-order term at the right tap of the
 V_REF string. After reset a successive-approximation search sets the 7-bit code of C_R against a
-1 MHz reference and freezes it.
+1 MHz reference and freezes it. The datasheet for SoC integrators is `doc/datasheet.rst`.
 
 ```
  trim[2:0] ──► vref ─────────── V_REF ──► (+) ota ──┬── vc ──► S/H ─► vco ──┬──► clk_out
