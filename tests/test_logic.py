@@ -11,6 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "namtick_cal.sv"
 BENCH = ROOT / "tests" / "logic" / "tb_namtick_cal.sv"
 MAKEFILE = ROOT / "mk" / "logic.mk"
+MODEL = ROOT / "model" / "namtick_model.sv"
+MODEL_BENCH = ROOT / "tests" / "logic" / "tb_namtick_model.sv"
+MODEL_PARAMS = ROOT / "tests" / "cases" / "model_tt.params"
+NEARER_REVERSED = ROOT / "tests" / "faults" / "nearer_reversed.patch"
 
 BUILDS = {
     "run": {"START": 7, "SETTLE": 4, "WINDOW": 4},
@@ -40,6 +44,10 @@ BUGS = {
         "assign ready_clear_n = rst_ref_n & ready;",
         "assign ready_clear_n = rst_ref_n;"),
 }
+
+# Searches with the target beside codes 0, 3 and 126, in both orders of nearness
+PAIRS = ("pair 3-4, 4 nearer", "pair 3-4, 3 nearer", "pair 0-1, 0 nearer", "pair 0-1, 1 nearer",
+         "pair 126-127, 127 nearer", "pair 126-127, 126 nearer")
 
 SUMMARY = re.compile(r"^(unknown_outputs|checks|failures) = (\d+)$")
 KNOWN = re.compile(r"^(PASS: |FAIL: |parameters |\S+:\d+: \$finish called)")
@@ -72,7 +80,23 @@ def failed_cases(failed):
     return {line[len("FAIL: "):].split(":")[0] for line in failed}
 
 
-def run(image, *args):
+def build_model_bench(tmp_path, rtl=RTL):
+    image = tmp_path / "tb_model.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", "tb_namtick_model", "-o", str(image),
+                    str(rtl), str(MODEL), str(MODEL_BENCH)], check=True)
+    return image
+
+
+def patched_rtl(tmp_path, patch):
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, copy / "rtl" / RTL.name)
+    subprocess.run([tool("patch"), "-p1", "-d", str(copy), "-i", str(patch)], check=True,
+                   capture_output=True)
+    return copy / "rtl" / RTL.name
+
+
+def run(image, *args, figures=("unknown_outputs", "checks", "failures")):
     result = subprocess.run([tool("vvp"), "-n", str(image), *args], capture_output=True,
                             text=True, timeout=300, check=True)
     summary, passed, failed = {}, [], []
@@ -88,7 +112,7 @@ def run(image, *args):
             failed.append(line)
         else:
             assert KNOWN.match(line), f"unexpected testbench line: {line!r}"
-    assert set(summary) == {"unknown_outputs", "checks", "failures"}, result.stdout
+    assert set(summary) == set(figures), result.stdout
     assert summary["checks"] == len(passed) + len(failed)
     assert summary["failures"] == len(failed)
     return summary, passed, failed
@@ -183,3 +207,31 @@ def test_synthesis(tmp_path):
     text = log.read_text()
     assert "$_DLATCH" not in text
     assert re.search(r"\$_DFF_PN0_\s+\d+", text), "no flops with asynchronous reset"
+
+
+def run_model_bench(image, *args):
+    return run(image, f"+model_params={MODEL_PARAMS}", *args, figures=("checks", "failures"))
+
+
+def test_model_bench_passes(tmp_path):
+    summary, passed, failed = run_model_bench(build_model_bench(tmp_path))
+    assert not failed, "\n".join(failed)
+    for case in PAIRS + ("every trial kept", "every trial dropped", "slow ramp", "late ready",
+                         "drop in the wait", "brown-out", "brown-out without reference",
+                         "reset during a search", "stopped reference", "stopped VCO", "later lock",
+                         "sleep", "wake", "second sleep", "wake with a reference"):
+        assert any(line.startswith(f"PASS: {case}") for line in passed), case
+
+
+def test_model_bench_catches_reversed_choice(tmp_path):
+    rtl = patched_rtl(tmp_path, NEARER_REVERSED)
+    summary, passed, failed = run_model_bench(build_model_bench(tmp_path, rtl), "+cases=pairs")
+    assert summary["failures"] > 0
+    assert set(PAIRS) <= failed_cases(failed), "\n".join(failed)
+
+
+def test_model_bench_needs_parameters(tmp_path):
+    result = subprocess.run([tool("vvp"), "-n", str(build_model_bench(tmp_path))],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert not re.search(r"^failures = ", result.stdout, flags=re.MULTILINE)
