@@ -170,11 +170,22 @@ module namtick_model (
         end
     end
 
-    always @(posedge powered) begin
+    // Each power-up starts its own sequence, which a later one overrides, so that a dip
+    // inside the first microseconds does not leave ready low.
+    real power_up_time;
+
+    task automatic power_up_sequence(input real started);
         #(ready_delay);
-        if (powered) ready <= 1'b1;
+        if (powered && power_up_time == started) ready <= 1'b1;
         #(release_delay);
-        if (powered) released <= 1'b1;
+        if (powered && power_up_time == started) released <= 1'b1;
+    endtask
+
+    always @(posedge powered) begin
+        power_up_time = $realtime;
+        fork
+            power_up_sequence(power_up_time);
+        join_none
     end
 
     // Loop, one divider cycle an iteration
