@@ -9,6 +9,7 @@ from namtick import measure
 import params
 from corner_model import model_search
 from search import PRODUCT_TIMING
+from trim import best_tap
 
 TARGET = 16e6
 LIMIT_PCT = 0.6
@@ -18,9 +19,10 @@ MEASURE_NS = 64000
 
 def main() -> int:
     corner = Corner()
-    # The sample's own session gives R1, R2, the string, the array and the OTA offset, and the
-    # tap rule picks its tap from them. No lock points are run here, so V_F's sag is left out.
-    values = params.block_params(corner, None, corner.folder / "blocks")
+    # The trim pins hold the slow corner's best tap, and the sample's own session gives R1, R2,
+    # the string, the array and the OTA offset. No lock points are run here, so V_F's sag is
+    # left out.
+    values = params.block_params(corner, best_tap(corner, nominal=True), corner.folder / "blocks")
     parameter_file = params.write(values, corner.folder / "model.params")
     result = model_search(corner.folder / "model", parameter_file, corner.vdd, PRODUCT_TIMING,
                           measure_ns=MEASURE_NS)

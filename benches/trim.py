@@ -118,15 +118,22 @@ def null_point(log, vdd: float) -> dict:
             "r_eq": float(k_taps[tap] * r1[1] - r2[1])}
 
 
-def best_tap(corner: Corner) -> int:
-    """The tap that the tap rule picks at the corner."""
-    return trim_point(corner)[0]
+def best_tap(corner: Corner, nominal: bool = False) -> int:
+    """The tap that the tap rule picks at the corner, without mismatch if nominal."""
+    return trim_point(corner, nominal)[0]
 
 
-def trim_point(corner: Corner) -> tuple[int, float]:
-    """Best tap and R_eq there at 25 C, from the null deck."""
-    log = run(corner.deck("Namtick resistor null and taps", null_deck(TRIM_VDD),
-                          vdd=TRIM_VDD, core=False), "null", corner.folder / "null")
+def trim_point(corner: Corner, nominal: bool = False) -> tuple[int, float]:
+    """Best tap and R_eq there at 25 C, from the null deck.
+
+    The trim pins are set for a process corner, not for a die, so a mismatch sample asks for
+    the tap of its corner with the kit's mismatch switched off.
+    """
+    body = null_deck(TRIM_VDD)
+    if nominal:
+        body = ".param MC_MM_SWITCH=0\n" + body
+    log = run(corner.deck("Namtick resistor null and taps", body, vdd=TRIM_VDD, core=False),
+              "null", corner.folder / "null")
     point = null_point(log, TRIM_VDD)
     print(f"k_null = {point['k_null']:.5f}")
     print(f"best_tap = {point['tap']}")

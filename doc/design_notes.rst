@@ -914,3 +914,46 @@ up. The rest of the ramp and 20 us of settling at up to 17 MHz take about 510 cy
 is now 1024. The testbench's wake case ramps the clock from slow up to 17 MHz over the 20 us,
 raises ready at 1.0 V of 1.95 V and keeps 17 MHz for 20 us after the ramp. In the run build
 lock rose 1024 cycles after ready, 54.7 us after the end of the ramp (Icarus, behavioural VCO).
+
+Model
+-----
+
+**The charge balance alone ran low.** With R1, R2, the tap ratio, the offset and the arrays from
+block runs, the model's lock points at tt lay 0.533% below the transistors' at code 0 and 1.101%
+below at code 127. Neither an extra R2, a shorter phi1 nor a parasitic on C_R removed the trend
+with the code. The OTA holds only the mean of V_F, and V_F sags while C_R shares its charge, which
+lowers the charge that C_R carries away, more so the larger C_R. A numeric periodic solution of
+V_F on the OTA's gate capacitance and the integrator branch moved every code alike and kept the
+trend, so the model now carries the sag during phi1 as a share at C_R(0) plus a growth with C_R,
+fitted to lock points at codes 0 and 127. At tt it then lies within 0.054% of all 16 lock points
+of the tuning bench (parameters of a whole-bench run of f2079a8 at tt, lock points of the CI run
+of d7a5d0b).
+
+**A cut log line read as a number.** ngspice writes its notes to stderr unbuffered and its
+printed values to a block-buffered stdout, so a gmin-stepping note landed inside a printed value,
+and the reader took the first digits of C_H at code 64 as the whole value. Every ngspice run now
+goes through ``stdbuf -oL``, and the model's reader wants the number to end its line.
+
+**The ring did not start from an operating point.** The VCO run gave no edges at ss_cold, because
+a ring at its DC balance point stays there. Its supply now ramps over 20 ns. The control level
+that puts 16 MHz in the middle of the tuning curve moves from 0.28 vdda at ss_cold to 0.74 vdda
+at ff_hot, so the run holds five levels and leaves out any level where the ring runs too slowly
+for a whole period.
+
+**The block session cost 7.7 s a sample.** Every operating point solved the bias and the OTA again,
+and the tap ratios took eight of them. The string, the bias and the OTA now have their own supply,
+turned off once they are read, the eight taps come from one operating point through the string's
+own nodes, and R1 comes from the converter's own supply current, so one point gives both resistors.
+The session then took 2.2 s at ss_cold.
+
+**A search that never locked crashed the sample.** With a patched string the model's search found
+no code within tolerance, lock stayed low, and the testbench stopped, so signoff would have counted
+the fault's run as a crash rather than a miss. The testbench now prints lock and measures the
+frozen code either way, and a sample counts as within only when lock is high.
+
+**Mismatch moved the slow corner's tap.** The first ``model_cal`` applied the tap rule to each
+sample's own R1 and R2, and at ss_cold 19 of 50 samples at -40 C picked tap 7, where code 0 lies
+below 16 MHz; the yield read 0.84 and 0.94 at -40 and 85 C. The trim pins are set for a process
+corner, not a die, so each sample now takes the slow corner's tap from the null deck with the
+kit's mismatch switched off, and 50 samples at each temperature were all within, the largest
+error 0.36% (``signoff sim ... model_cal --corner ss_cold --samples 50``).

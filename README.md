@@ -86,6 +86,67 @@ V_REF comes from one res_high_po string of w = 8 (about 96 kOhm, 19 uA at 1.8 V)
 under mismatch; the wide string lets V_REF follow a 1 us supply ramp across the pair's gate
 capacitance.
 
+## Real-number model
+
+`model/namtick_model.sv` is the analog core in SystemVerilog reals, run in Icarus with the same
+`rtl/namtick_cal.sv`. Once a divider cycle the converter's charge balance gives the charge that
+C_R carries away from V_F: V_A charges from V_F through R2, by C_H and C_R together for the seven
+cycles of phi1 (which starts by sharing C_H's charge with the empty C_R) and by C_H alone for the
+other nine, and the periodic V_A at the end of phi1 times C_R is that charge. R1 feeds
+(vdda - V_F)/R1 for sixteen periods, with V_F = x·vdda plus the OTA's offset. The difference moves
+vc over C_INT, and the VCO takes the new vc for the next cycle, as its sample-and-hold does. The
+frequency at a code is therefore where the charge balance holds, and the loop's speed follows from
+C_INT, the converter's slope and the VCO's gain.
+
+Every parameter comes from short transistor runs that the bench makes at its own corner
+(`model/params.py`), never from another bench's folder. One ngspice session (`model/blocks.py`)
+takes R1 from the converter's own supply current and R2 from the rest of V_F's current at a forced
+V_F, the string's eight tap ratios from one operating point, the OTA's offset as a follower, C_R
+and C_H at code 0 and at each bit alone from small-signal runs of the extracted converter at
+1 kHz, and C_INT. A second run holds the VCO at five control levels for its tuning curve. The
+charge balance with these figures alone lies below the transistors' lock points, more so at high
+codes, because the OTA holds only the mean of V_F and V_F sags while C_R takes its
+share. The model carries that sag during phi1 as two parameters, its share at C_R(0) and its
+growth with C_R, and the whole bench fits them to lock points of the converter, OTA and
+integrator at codes 0 and 127 (`benches/lockpoint.py`). With the parameters of a whole-bench run
+at tt (`signoff sim ... whole --corner tt` on the tree of f2079a8), the unfitted charge balance
+read 0.533% low at code 0 and 1.101% low at code 127 against the tuning bench's lock points of the
+CI run of d7a5d0b, and the fitted model lies within 0.054% of them at all 16 codes that the bench
+runs.
+
+The whole bench runs the model's search with the transistor run's timing (4 us settling and
+windows) beside the transistor run, prints `code_error_steps` against the transistors' frozen
+code and `model_error_pct`, the model's frequency at that code against the transistors' frozen
+frequency. The `model_cal` bench runs one mismatch sample: its own session of block runs, the tap
+rule on that sample's R1 and R2, then the product's search (16 us settling, 64 us windows) and the
+frequency over one 64 us window at the same condition. It prints `within` and `error_pct`. It runs
+no lock points, so its sag is zero and its absolute frequency lies up to about 1% low, which moves
+the code and not the calibrated error. The `model_ramp` bench runs the product's search on a 1 ms
+supply ramp and on a settled supply at tt and ff_hot and prints the difference of the two codes.
+
+`tests/logic/tb_namtick_model.sv` runs the search logic against the model with the product
+timing and prints its failures (row `logic_bench`). It puts each target at a fractional code on
+the model's own curve (3.95, 3.25, 0.3, 0.75, 126.7 and 126.25) and covers late ready, brown-outs,
+reset during a search, a stopped reference, a VCO that stops inside a window, the later lock, a
+1 ms ramp, and sleep and wake with the code kept. Its parameters are a tt block run, typed into
+`tests/cases/model_tt.params`.
+
+## Search logic through OpenROAD
+
+`flow/run.py` takes `namtick_cal` with its product parameters through the stock
+OpenROAD-flow-scripts flow on sky130hd (`flow/config.mk`, `flow/constraint.sdc`) and prints the
+violations left after detailed routing, the worst setup and hold slack at each Liberty corner and
+the logic's power. The slacks come from OpenSTA on the routed design with its parasitics, one
+corner at a time, with a 5% derate early and late. The slow corner is ss_n40C_1v44, below the
+1.5 V supply and slower there than the hot view, and the fast one ff_n40C_1v95, where hold is
+tightest. vco_clk is constrained at 80 MHz, above the 64.5 MHz that the VCO reaches at ff_hot,
+and ref_clk at 1 MHz. The crossings between them and the asynchronous reset_n and ready are each
+bounded by one VCO period with their hold checks dropped. The logic draws about 32 uW at tt with
+the search frozen and vco_clk at 16 MHz, almost all of it in vco_clk's tree and the VCO-domain
+flops' clock pins; the power row measures vdda alone, so the datasheet adds it. The flow's own
+`make lvs` fails as installed and is not used, so the routed GDS is not checked against its
+netlist.
+
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit 01bff93, on 8 cores with
