@@ -952,8 +952,9 @@ the fault's run as a crash rather than a miss. The testbench now prints lock and
 frozen code either way, and a sample counts as within only when lock is high.
 
 **Mismatch moved the slow corner's tap.** The first ``model_cal`` applied the tap rule to each
-sample's own R1 and R2, and at ss_cold 19 of 50 samples at -40 C picked tap 7, where code 0 lies
-below 16 MHz; the yield read 0.84 and 0.94 at -40 and 85 C. The trim pins are set for a process
+sample's own R1 and R2, and at ss_cold many samples picked tap 7 (the tap read 6 to 7 with a
+spread of 0.49 over 50 samples at each temperature), where code 0 lies below 16 MHz. Every miss
+was on tap 7, pinned at code 0 without lock, and the yield read 0.84 and 0.94 at -40 and 85 C. The trim pins are set for a process
 corner, not a die, so each sample now takes the slow corner's tap from the null deck with the
 kit's mismatch switched off, and 50 samples at each temperature were all within, the largest
 error 0.36% (``signoff sim ... model_cal --corner ss_cold --samples 50``).
