@@ -41,7 +41,13 @@ signoff: build
 	cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+# pytest runs beside the sign-off, its output held until the end, so that it adds no wall time
+test: build
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pytest=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$pytest; tests=$$?; \
+	echo "pytest:"; cat build/pytest.log; \
+	[ $$tests -eq 0 ] && [ $$status -eq 0 ]
 
 lock:
 	$(SIGNOFF) lock

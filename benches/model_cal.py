@@ -6,6 +6,7 @@ import sys
 from namtick.spice import Corner, SimulationError
 from namtick import measure
 
+import blocks
 import params
 from corner_model import model_search
 from search import PRODUCT_TIMING
@@ -22,7 +23,8 @@ def main() -> int:
     # The trim pins hold the slow corner's best tap, and the sample's own session gives R1, R2,
     # the string, the array and the OTA offset. No lock points are run here, so V_F's sag is
     # left out.
-    values = params.block_params(corner, best_tap(corner, nominal=True), corner.folder / "blocks")
+    values = params.block_params(corner, best_tap(corner, nominal=True), corner.folder / "blocks",
+                                 vco_levels=blocks.SLOW_VCO_LEVELS)
     parameter_file = params.write(values, corner.folder / "model.params")
     result = model_search(corner.folder / "model", parameter_file, corner.vdd, PRODUCT_TIMING,
                           measure_ns=MEASURE_NS)

@@ -22,8 +22,9 @@ First review
      - high
      - The search ends on the nearer of the final code c and c+1, both counted. Code 0 gets
        one more window when every trial is dropped.
-     - ``tests/logic/tb_namtick_cal.sv`` cases at 3.95, 0.3 and 126.7 in both orders of
-       nearness; ``calibration`` row once the model exists
+     - ``tests/logic/tb_namtick_cal.sv`` and ``tests/logic/tb_namtick_model.sv`` (row
+       ``logic_bench``, against the model) cases at 3.95, 0.3 and 126.7 in both orders of
+       nearness; ``calibration`` row on the model
    * - Nothing separated oscillator start-up from the first trial, so at ff_hot the code-64
        window counted a loop that was still starting.
      - high
@@ -208,7 +209,8 @@ names what covers it now, or says that it was not run.
      - high
      - The product's search waits 1024 reference cycles, which outlasts a 1 ms ramp. Start-up
        overshoot on ramps slower than 10 us, or with a plateau, was not run.
-     - ``bias`` (1 ms ramp, ready only); testbench case "drifting count"
+     - ``bias`` (1 ms ramp, ready only); testbench case "drifting count"; row
+       ``ramp_code_kept`` (the model's product search on a 1 ms ramp at tt and ff_hot)
    * - At ss, -40 C and 1.5 V start-up settles too late, or ready never rises.
      - high
      - That is the ss_cold corner. ready rises, and start-up settles at 22.2 us there.

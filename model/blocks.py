@@ -20,8 +20,10 @@ CODES = [0] + [1 << bit for bit in range(7)]
 # VCO held at control levels, shares of vdda, from 16 MHz at 0.28 vdda (ss_cold) to 16 MHz at
 # 0.74 vdda (ff_hot). A level where the ring runs too slowly for the hold is left out.
 VCO_LEVELS = (0.15, 0.3, 0.45, 0.6, 0.75)
-VCO_HOLD = 0.4e-6
-VCO_SKIP = 0.12e-6
+# the slow corner alone, where 16 MHz lies near 0.28 vdda
+SLOW_VCO_LEVELS = (0.15, 0.3, 0.45)
+VCO_HOLD = 0.3e-6
+VCO_SKIP = 0.1e-6
 VCO_STEP = 0.5e-9
 
 # OTA follower level, as a share of vdda
@@ -124,12 +126,12 @@ def deck_body(vdd: float, temp: float, null_temps=()) -> str:
     return "\n".join(lines)
 
 
-def vco_body(vdd: float) -> str:
+def vco_body(vdd: float, levels=VCO_LEVELS) -> str:
     """The VCO held at stepped control levels through a source impedance, loaded as in the core."""
     hold = VCO_HOLD
-    points = [f"0 {VCO_LEVELS[0] * vdd}"]
-    for index, level in enumerate(VCO_LEVELS[1:], start=1):
-        points += [f"{index * hold} {VCO_LEVELS[index - 1] * vdd}", f"{index * hold + 2e-8} {level * vdd}"]
+    points = [f"0 {levels[0] * vdd}"]
+    for index, level in enumerate(levels[1:], start=1):
+        points += [f"{index * hold} {levels[index - 1] * vdd}", f"{index * hold + 2e-8} {level * vdd}"]
     return "\n".join([
         "* the supply ramps so that the ring starts",
         f"vdd vdda 0 pwl(0 0 20n {vdd})",
@@ -145,7 +147,7 @@ def vco_body(vdd: float) -> str:
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"tran {VCO_STEP} {len(VCO_LEVELS) * hold:.4e} 0 {VCO_STEP}",
+        f"tran {VCO_STEP} {len(levels) * hold:.4e} 0 {VCO_STEP}",
         "write vco.raw v(clk) v(vc)",
         ".endc",
     ])

@@ -27,7 +27,8 @@ F_MIN = 0.5e6
 F_MAX = 80e6
 
 
-def block_params(corner: Corner, tap: int | None, folder: Path) -> dict:
+def block_params(corner: Corner, tap: int | None, folder: Path,
+                 vco_levels=blocks.VCO_LEVELS) -> dict:
     """Converter, string, OTA and integrator figures, and three points of the VCO curve.
 
     With no tap given, the tap rule picks one from the run's own R1 and R2 at -40, 25 and 85 C.
@@ -64,13 +65,14 @@ def block_params(corner: Corner, tap: int | None, folder: Path) -> dict:
         if params[f"cr_bit{bit}"] <= 0 or params[f"ch_bit{bit}"] <= 0:
             raise SimulationError(f"bit {bit} adds no capacitance")
 
-    run(corner.deck("Namtick model VCO", blocks.vco_body(vdd), core=False), "vco", folder)
+    run(corner.deck("Namtick model VCO", blocks.vco_body(vdd, vco_levels), core=False), "vco",
+        folder)
     plot = measure.read_raw(folder / "vco.raw")
     time = plot.scale.real
     clock = plot["clk"].real
     control = plot["vc"].real
     points = []
-    for index in range(len(blocks.VCO_LEVELS)):
+    for index in range(len(vco_levels)):
         start = index * blocks.VCO_HOLD + blocks.VCO_SKIP
         stop = (index + 1) * blocks.VCO_HOLD
         try:

@@ -257,12 +257,13 @@ aim of 25 a corner; it is the longest path of the run and stays on the pending l
 ## Using it
 
 The project needs the `signoff` command on the PATH, with ngspice 45 (with d_cosim), Icarus
-Verilog 13 and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off; its last
+Verilog 13, the SKY130 kit under `$PDK_ROOT`, and OpenROAD, Yosys and the OpenROAD flow scripts
+under `$FLOW_HOME` for the logic's flow. `signoff` is the project's sign-off; its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on `signoff/pending`.
 
     make sim     # whole circuit with the search at tt: frequency, code and lock
-    make test    # pytest, then signoff run on signoff/namtick.toml, then the pending list
+    make test    # pytest beside signoff run on every configuration, then the pending list
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`: `namtick.toml` (the
 specification's rows, kind models) and `namtick_converter.toml` (the drawn converter: DRC, LVS,
@@ -280,9 +281,13 @@ Longer runs are make targets whose results are recorded in `doc/results/`:
 | `make wake` | start-up at the kept codes 0 and 127 at ss_cold and ff_hot, as at a wake (`wake.rst`) |
 | `make vco-curve` | the VCO tuning curve at ss_cold and ff_hot |
 | `make layout layout-png` | the converter GDS under build/layout and its picture in `doc/plots/layout.png` |
+| `make flow` | the OpenROAD flow of the search logic into build/flow, with its slacks and power |
+| `make logic-model` | the search logic against the real-number model in Icarus, with its failures |
 
-`python3 doc/plots.py RUN/spec` redraws `doc/plots/tuning.png` and `startup.png` from the run
-folders of a sign-off run.
+`python3 doc/plots.py RUN/spec` redraws the plots in `doc/plots/` (tuning range, start-up,
+frequency against temperature and supply, and the calibration histogram) from the run folders of a
+sign-off run, and `python3 doc/datasheet_table.py RUN --run NAME` prints the datasheet's electrical
+table from its values.
 
 ## Layout of the repository
 
@@ -291,9 +296,11 @@ folders of a sign-off run.
 | cells/ | one SPICE subcircuit per block, and namtick_core.spice, which joins them |
 | layout/ | the Magic script of the converter core and the script that draws its picture |
 | rtl/ | namtick_cal.sv, the search logic |
+| model/ | the real-number model, its block runs and parameters, and the testbench of its search |
+| flow/ | the OpenROAD flow's configuration, SDC and the script that runs it |
 | benches/ | ngspice decks, their posts and the command benches |
 | namtick/ | measure.py (raw files and clock measurements), spice.py (command-bench runs) and roots.py (lock-point search) |
 | tests/ | pytest, Icarus testbenches, cases/ and the planted faults |
 | signoff/ | namtick.toml, namtick_converter.toml, the locked limits and the pending list |
-| doc/ | design review, design notes and recorded results |
-| mk/ | make fragments for the logic, the layout and the VCO curve |
+| doc/ | datasheet, design review, design notes and recorded results |
+| mk/ | make fragments for the logic, the flow, the layout and the VCO curve |
