@@ -958,3 +958,16 @@ was on tap 7, pinned at code 0 without lock, and the yield read 0.84 and 0.94 at
 corner, not a die, so each sample now takes the slow corner's tap from the null deck with the
 kit's mismatch switched off, and 50 samples at each temperature were all within, the largest
 error 0.36% (``signoff sim ... model_cal --corner ss_cold --samples 50``).
+
+**CI ran past 45 minutes with the model.** The clean-clone CI run of 4a7d12e took 2704 s and that
+of 6f091c7 2794 s, both with every row met. In both the last bench to end was the tuning bench at
+ff_hot, which the row order queues last and which took 8.5 and 10.7 minutes alone, after
+30 minutes in which all eight cores were busy. The whole bench at ff_hot, started first, took
+34.7 and 41.1 CPU minutes for the same deck, so the cost of a run moves by a sixth with the load
+on the machine. Between the two runs every Python process was held to one OpenBLAS thread (each
+import of numpy had cost 0.8 CPU seconds in idle threads, 400 times in the calibration samples),
+the calibration samples held the VCO at three shorter levels, and pytest ran beside the sign-off.
+The tuning bench now locks its lower and upper codes in two chains side by side, each with its own
+run folders; at ss_cold the chains gave the same steps within 0.002% and the same span and range
+margin as the single chain (``signoff sim ... tuning --corner ss_cold``, against the CI run of
+6f091c7), for 6.9 rather than 5.2 CPU minutes of probes, since two runs share the core's time.
