@@ -2,15 +2,14 @@
 """Locked frequency against code, for the span and the step at code 0 to 1 and at every carry."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from namtick import measure
 from namtick.spice import Corner
 from lockpoint import GUESS_ERROR, Sweep, first_guess
 from trim import UNITS, trim_point
 
-# code 0 to 1, every carry 2^k - 1 to 2^k, 95 to 96 and the top, in two chains
-CHAINS = [[0, 1, 2, 3, 4, 7, 8, 15, 16], [127, 96, 95, 64, 63, 32, 31]]
+# code 0 to 1, every carry 2^k - 1 to 2^k, 95 to 96 and the top
+CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 95, 96, 127]
 TARGET = 16e6
 # codes this far from code 0 fit the array's fixed part from the lock points themselves
 FIT_SPAN = 8
@@ -20,44 +19,28 @@ CARRY_ERROR = 2e-3
 
 
 def units(results) -> float:
-    """Effective fixed part of the array in unit cells, from the two codes locked farthest apart.
-
-    f (U + code) is the same at every code, so two lock points give U.
-    """
-    if len(results) < 2 or max(results) - min(results) < FIT_SPAN:
+    """Effective fixed part of the array in unit cells, from code 0 and the farthest code locked."""
+    far = max(results)
+    if far < FIT_SPAN:
         return UNITS
-    low, high = min(results), max(results)
-    return (high * results[high] - low * results[low]) / (results[low] - results[high])
-
-
-def chain(corner: Corner, tap: int, start: float, codes) -> tuple[dict, Sweep]:
-    """Lock points of codes in turn, the first from start, each later one guessed from those
-    before it."""
-    sweep = Sweep(corner, tap)
-    results = {}
-    for code in codes:
-        if results:
-            last = list(results)[-1]
-            fixed = units(results)
-            guess = results[last] * (fixed + last) / (fixed + code)
-            spread = CARRY_ERROR
-        else:
-            guess = start
-            spread = GUESS_ERROR
-        results[code] = sweep.lock(code, guess, corner.vdd, corner.temp, f"tuning{code}", spread)
-    return results, sweep
+    return far * results[far] / (results[0] - results[far])
 
 
 def main() -> int:
     corner = Corner()
     tap, r_eq = trim_point(corner)
-    # The lower codes and the upper ones lock in two chains side by side, each in its own run
-    # folders, so that the bench's wall time halves; it is the last long bench of the sign-off.
-    starts = [first_guess(corner, r_eq, codes[0]) for codes in CHAINS]
-    with ThreadPoolExecutor(len(CHAINS)) as pool:
-        done = list(pool.map(lambda job: chain(corner, tap, *job), zip(starts, CHAINS)))
-    results = {code: frequency for found, _ in done for code, frequency in found.items()}
-    sweeps = [sweep for _, sweep in done]
+    sweep = Sweep(corner, tap)
+    results = {}
+    for code in CODES:
+        if results:
+            last = max(results)
+            fixed = units(results)
+            guess = results[last] * (fixed + last) / (fixed + code)
+            spread = CARRY_ERROR
+        else:
+            guess = first_guess(corner, r_eq, code)
+            spread = GUESS_ERROR
+        results[code] = sweep.lock(code, guess, corner.vdd, corner.temp, f"tuning{code}", spread)
 
     with open(corner.folder / "tuning.csv", "w") as table:
         table.write("code,frequency_hz\n")
@@ -73,9 +56,7 @@ def main() -> int:
     print(f"f_code127_mhz = {results[127] / 1e6:.4f}")
     margin = min(results[0] / TARGET - 1, 1 - results[127] / TARGET)
     print(f"range_margin_pct = {100 * margin:.4f}")
-    for sweep in sweeps[1:]:
-        sweeps[0].locks += sweep.locks
-    sweeps[0].report()
+    sweep.report()
     return 0
 
 

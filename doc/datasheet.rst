@@ -172,7 +172,7 @@ over once ready is back, so a brown-out with the reference present costs only ti
 is removed and vddd stays up. lock falls with ready and the code is held. At wake no search runs.
 The loop starts from the kept code, and lock rises again once clk_out has run WAKE cycles after
 ready, which is about 64 us at 16 MHz. The Icarus testbenches of a late ready, of ready falling
-inside a window and of sleep and wake pass in the CI run of d7a5d0b (rows
+inside a window and of sleep and wake pass in the CI run of 6f091c7 (rows
 ``search_waits_for_ready`` and ``lock_waits_for_wake``).
 
 A supply step after lock moves clk_out, because the VCO's V-to-I and its hold capacitor are
@@ -183,9 +183,8 @@ start-up bench re-engaged the presets (row ``supply_step_release``).
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit d7a5d0b, in which ``namtick`` ended SIGNOFF
-OPEN and ``namtick_converter`` SIGNOFF PASS. The model's rows and the logic's power are not
-measured in it, because the run predates the real-number model and the OpenROAD flow. Min and Max
+The figures come from the clean-clone CI run of commit 6f091c7, in which ``namtick`` and
+``namtick_converter`` both ended SIGNOFF PASS. Min and Max
 are taken over the three corners below and over any mismatch samples, and Typ is tt (the mean of
 the tt samples for a mismatch row). A dash means that the figure is not run at tt, or is run at tt
 alone.
@@ -224,7 +223,7 @@ with its extracted parasitics.
 
 The table below is printed by this command, where RUN is the folder of the CI run::
 
-    python3 doc/datasheet_table.py RUN/build/signoff --run "CI run of d7a5d0b"
+    python3 doc/datasheet_table.py RUN/build/signoff --run "CI run of 6f091c7"
 
 .. list-table::
    :header-rows: 1
@@ -242,161 +241,162 @@ The table below is printed by this command, where RUN is the folder of the CI ru
      - 1.857
      - %
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Frozen code, 4 us settling and 4 us windows
      - 2
      - 54
      - 116
      -
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Temperature coefficient, box over -40 to 85 C at 1.8 V
      - 66.34
      - 68.45
      - 71.76
      - ppm/C
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Supply sensitivity, 1.5 to 1.95 V
      - 0.4174
      - 0.5036
      - 0.5455
      - %/V
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Supply sensitivity, 10 mismatch samples a corner
      - 0.2984
      - 0.5475
      - 0.8836
      - %/V
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Power from vdda, search frozen
      - 55.56
      - 86.54
      - 122.3
      - uW
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Power of the logic at 16 MHz, search frozen
      - –
-     - not measured
+     - 31.63
      - –
      - uW
      - extracted (routed logic)
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Start-up settling to 0.5%, code 64, 10 us ramp
      - 18.45
      - 19.45
      - 28.45
      - us
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Start-up overshoot, code 64, 10 us ramp
      - 0.3005
      - 0.3005
      - 1.342
      - %
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Frequency change after vdda rises 50 mV in 100 ns
      - –
      - 8.51
      - –
      - %
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Frequency change after vdda falls 50 mV in 100 ns
      - –
      - -8.515
      - –
      - %
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Back within 0.6% after the 50 mV rise
      - –
      - 5.999
      - –
      - us
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Back within 0.6% after the 50 mV fall
      - –
      - 6.028
      - –
      - us
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Tuning span
      - 30.01
      - 30.25
      - 30.48
      - %
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Tuning step, largest
      - 0.677
      - 0.6826
      - 0.6892
      - %
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Tuning span, converter alone
      - 30.17
      - 30.42
      - 30.62
      - %
      - extracted
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Tuning step, converter alone
      - 0.6784
      - 0.6851
      - 0.6936
      - %
      - extracted
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Range margin at the corner's tap
      - 3.074
      - 26.21
      - 26.21
      - %
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - clk_out period ripple, peak to peak
      - 0.2431
      - 0.2431
      - 0.4757
      - %
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Integrator phase margin
      - 78.54
      - 88.88
      - 101
      - deg
      - schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Calibration yield, 200 samples at ss_cold, -40 and 85 C
+     - 1
      - –
-     - not measured
-     - –
+     - 1
      -
      - model
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
    * - Model against transistors, locked frequency
-     - –
-     - not measured
-     - –
+     - 0.0071
+     - 0.0425
+     - 0.1888
      - %
      - model, schematic
-     - CI run of d7a5d0b
+     - CI run of 6f091c7
 
 The calibrated error and the frozen code come from the whole-circuit bench, which runs the search
 with 4 us settling and 4 us windows. Its row is held to 2.5%, which adds one count of a 4 us window
 (1.6%) and the residual of a 4 us settling to 0.6%, and the code that it freezes can differ from
 the product's. The 0.6% of the specification at the calibration temperature applies to the
 product's 64 us windows, and is judged on the model by the calibration yield (at least 198 of 200
-samples at ss_cold, −40 and 85 C), which this run did not measure.
+samples at ss_cold, −40 and 85 C). In this run all 400 samples lay within 0.6%, the largest error
+0.4055%, about the half step of the array plus one count of the window.
 
 The temperature coefficient and the supply sensitivity are taken at code 64 and the corner's tap.
 Their benches drive the converter and the integrator from the clock generator's schedule at a fixed
@@ -406,7 +406,9 @@ and the supply sweep (1.5, 1.65, 1.8 and 1.95 V) runs at the corner's temperatur
 
 Power is drawn from vdda with the search frozen and clk_out loaded, averaged over whole divider
 cycles. The specification's limit of 120 uW applies at tt, and the figure at ff_hot (1.95 V and 85
-C) lies above it. The range margin is the room left at the corner's tap for calibration at another
+C) lies above it. The logic adds its own 31.63 uW from vddd at tt with vco_clk at 16 MHz, so the
+IP draws about 118.2 uW in all at tt. Almost all of the logic's share is vco_clk's tree and the
+clock pins of the VCO-domain flops, which keep toggling after the search has frozen. The range margin is the room left at the corner's tap for calibration at another
 temperature and for mismatch, the smaller of f(0)/16 MHz − 1 and 1 − f(127)/16 MHz. The period
 ripple is the peak-to-peak spread of single clk_out periods after lock, which the converter's
 ripple sets. It is deterministic and is no measure of jitter.
@@ -417,30 +419,33 @@ Plots
 .. figure:: plots/temperature.png
 
    Locked frequency against temperature at code 64 and 1.8 V, from the ``tc`` bench of the CI
-   run of d7a5d0b (schematic, converter extracted).
+   run of 6f091c7 (schematic, converter extracted).
 
 .. figure:: plots/supply.png
 
    Locked frequency against vdda at code 64 and each corner's temperature, from the ``supply``
-   bench of the CI run of d7a5d0b (schematic, converter extracted).
+   bench of the CI run of 6f091c7 (schematic, converter extracted).
 
 .. figure:: plots/tuning.png
 
-   Locked frequency against code at each corner's tap, from the ``tuning`` bench of the
-   clean-clone run of 01bff93 (schematic, converter extracted).
+   Locked frequency against code at each corner's tap, from the ``tuning`` bench of the CI run of
+   6f091c7 (schematic, converter extracted).
 
 .. figure:: plots/startup.png
 
-   Start-up from a 10 us supply ramp at code 64, from the ``startup`` bench of the clean-clone run
-   of 01bff93 (schematic, converter extracted).
+   Start-up from a 10 us supply ramp at code 64, from the ``startup`` bench of the CI run of
+   6f091c7 (schematic, converter extracted).
 
 .. figure:: plots/layout.png
 
    The drawn converter core (``make layout layout-png``).
 
-A histogram of the calibrated error over the model's 200 samples at ss_cold is drawn by
-``doc/plots.py`` as ``calibration.png`` from a run that has the ``model_cal`` bench. The CI run of
-d7a5d0b has no such bench, and the histogram is not drawn here.
+.. figure:: plots/calibration.png
+
+   Calibrated frequency error of the model's product search over 200 mismatch samples at each of
+   −40 and 85 C at ss_cold, from the ``model_cal`` bench of the CI run of 6f091c7 (model, with
+   parameters from each sample's own block runs on schematic transistors and the extracted
+   converter).
 
 Start-up at a wake, from the kept codes 0 and 127, is recorded in ``doc/results/wake.rst``, and
 each block's shortest bench at the crossings of the ranges in ``doc/results/crossings.rst``. Both

@@ -967,7 +967,9 @@ ff_hot, which the row order queues last and which took 8.5 and 10.7 minutes alon
 on the machine. Between the two runs every Python process was held to one OpenBLAS thread (each
 import of numpy had cost 0.8 CPU seconds in idle threads, 400 times in the calibration samples),
 the calibration samples held the VCO at three shorter levels, and pytest ran beside the sign-off.
-The tuning bench now locks its lower and upper codes in two chains side by side, each with its own
-run folders; at ss_cold the chains gave the same steps within 0.002% and the same span and range
-margin as the single chain (``signoff sim ... tuning --corner ss_cold``, against the CI run of
-6f091c7), for 6.9 rather than 5.2 CPU minutes of probes, since two runs share the core's time.
+A third attempt locked the tuning bench's lower and upper codes in two chains side by side, each
+with its own run folders. At ss_cold the chains gave the same steps within 0.002% and the same
+span and range margin as the single chain (``signoff sim ... tuning --corner ss_cold``, against
+the CI run of 6f091c7), for 6.9 rather than 5.2 CPU minutes of probes. In CI (run of 8d27164) the
+extra processes slowed everything beside them: the whole bench at tt and ff_hot ended at 43.6
+minutes and CI took 2908 s. The chains were taken out again. CI's time stays open as ``ci-time``.

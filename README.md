@@ -149,11 +149,18 @@ netlist.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 01bff93, on 8 cores with
-nothing else running, which took 2548 s (42.5 minutes). `namtick_converter` ended SIGNOFF PASS
-(DRC zero, LVS matched, step and span met on the extracted layout). `namtick` ended SIGNOFF OPEN:
-22 of its 31 rows were met, and the 9 that failed are all on `signoff/pending` (the real-number
-model, the bench around it and the OpenROAD flow are not built). Only SIGNOFF PASS is signed off.
+The figures below come from the clean-clone run of `.ci/run` on commit 6f091c7, on 8 cores with
+nothing else running, which took 2794 s (46.6 minutes), over the 45 minutes that CI must stay
+under (see CI time below). Both configurations ended SIGNOFF PASS: `namtick` with all 32 of its
+spec items met and both faults caught, and `namtick_converter` with DRC zero, LVS matched and its
+step and span met on the extracted layout. The project's own open items on `signoff/pending` carry
+no colon and are not checks of the sign-off.
+
+The model's search froze a code two steps from the transistors' at ss_cold, the same one at tt
+and one step away at ff_hot, and its frequency at the transistors' code lay within 0.19% (ss_cold), 0.043% (tt) and
+0.007% (ff_hot) of theirs. All 400 calibration samples (200 at each of -40 and 85 C at ss_cold)
+lay within 0.6%. The logic bench around the model counted no failure, and the routed logic met
+both Liberty corners with 0.196 ns of least slack (hold at the fast corner).
 
 The whole bench froze code 2 at ss_cold, 54 at tt and 116 at ff_hot, on taps 6, 3 and 3, with
 lock 88.0, 87.0 and 87.0 us into the run. Power with the search frozen is 86.5 uW at tt. Start-up
@@ -179,10 +186,10 @@ values shown.
 |---|---|---|---|---|---|---|---|
 | function_tt | ≤ 2.5 | – | 0.6339 | – | % | 1.866 | schematic |
 | function | ≤ 2.5 | 1.857 | 0.6339 | 0.0554 | % | 0.6434 | schematic |
-| code_vs_model | ≤ 4 | – | – | – | steps | – | – |
-| model_agreement | ≤ 0.3 | – | – | – | % | – | – |
+| code_vs_model | ≤ 4 | 2 | 0 | 1 | steps | 2 | schematic |
+| model_agreement | ≤ 0.3 | 0.1888 | 0.0425 | 0.0071 | % | 0.1112 | schematic |
 | power | ≤ 120 | – | 86.54 | – | uW | 33.46 | schematic |
-| calibration | ≥ 0.99 | – | – | – |  | – | – |
+| calibration | ≥ 0.99 | 1 to 1 (2) | – | – |  | 0.01 | schematic |
 | startup_settle | ≤ 30 | 28.45 | 19.45 | 18.45 | us | 1.546 | schematic |
 | startup_overshoot | ≤ 2 | 1.342 | 0.3005 | 0.606 | % | 0.6577 | schematic |
 | bias_startup | ≤ 2 | 0.5691 | 0 | 0 | us | 1.431 | schematic |
@@ -197,29 +204,31 @@ values shown.
 | tuning_step | ≤ 0.7 | 0.6892 | 0.6826 | 0.677 | % | 0.0108 | schematic |
 | tap_span | ≥ 5 | 5.31 | 5.302 | 5.299 | % | 0.2987 | schematic |
 | resistor_null | ≥ 0.28 and ≤ 0.4 | 0.3472 | 0.3372 | 0.3358 |  | 0.05279 | configured |
-| logic_bench | ≤ 0 | – | – | – |  | – | – |
+| logic_bench | ≤ 0 | – | 0 | – |  | 0 | configured |
 | logic_reset | ≤ 0 | – | 0 | – |  | 0 | configured |
-| flow_routing | ≤ 0 | – | – | – |  | – | – |
-| flow_setup_slow | ≥ 0 | – | – | – | ns | – | – |
-| flow_hold_slow | ≥ 0 | – | – | – | ns | – | – |
-| flow_setup_fast | ≥ 0 | – | – | – | ns | – | – |
-| flow_hold_fast | ≥ 0 | – | – | – | ns | – | – |
+| flow_routing | ≤ 0 | – | 0 | – |  | 0 | configured |
+| flow_setup_slow | ≥ 0 | – | 0.6347 | – | ns | 0.6347 | configured |
+| flow_hold_slow | ≥ 0 | – | 0.6233 | – | ns | 0.6233 | configured |
+| flow_setup_fast | ≥ 0 | – | 10.29 | – | ns | 10.29 | configured |
+| flow_hold_fast | ≥ 0 | – | 0.1964 | – | ns | 0.1964 | configured |
 | search_waits_for_ready | ≤ 0 | – | 0 | – |  | 0 | configured |
 | lock_waits_for_wake | ≤ 0 | – | 0 | – |  | 0 | configured |
 | range_margin | ≥ 1 | 3.074 | 26.21 | 4.038 | % | 2.074 | schematic |
 | clk_out_period_ripple | ≤ 1 | 0.3057 | 0.2431 | 0.4757 | % | 0.5243 | schematic |
 | phi1_whole_cycles | ≥ 6.99 and ≤ 7.01 | 6.997 | 6.995 | 6.995 |  | 0.00512 | schematic |
 | supply_step_release | ≤ 0 | 0 | 0 | 0 |  | 0 | schematic |
+| ramp_code_kept | ≤ 0 | – | 0 | 0 | steps | 0 | schematic |
 | converter_step | ≤ 0.7 | 0.6936 | 0.6851 | 0.6784 | % | 0.0064 | layout |
 | converter_span | ≥ 30 | 30.62 | 30.42 | 30.17 | % | 0.1745 | layout |
 
-Rows without a figure wait for parts that are not built yet: the real-number model
-(`calibration`, `code_vs_model`, `model_agreement`), the bench around it (`logic_bench`) and the
-OpenROAD flow (`flow_*`). `range_margin`, `clk_out_period_ripple`, `phi1_whole_cycles`,
-`search_waits_for_ready`, `lock_waits_for_wake` and `supply_step_release` are the project's own
-rows, and `converter_step` and `converter_span` judge the drawn converter alone, with V_F held at
-V_REF. Plots drawn by `doc/plots.py` from the same run are in `doc/plots/` (tuning range and
-start-up at the three corners), with the layout.
+`calibration` is the mean of each temperature's 200 samples, both 1, from the model with its
+parameters from each sample's own block runs. `code_vs_model` and `model_agreement` compare the
+model with the whole bench's transistors at the same corner and tap, and the flow rows come from
+OpenSTA on the routed logic ("configured" in the table). `range_margin`, `clk_out_period_ripple`,
+`phi1_whole_cycles`, `search_waits_for_ready`, `lock_waits_for_wake`, `supply_step_release` and
+`ramp_code_kept` are the project's own rows, and `converter_step` and `converter_span` judge the
+drawn converter alone, with V_F held at V_REF. Plots drawn by `doc/plots.py` from the same run are
+in `doc/plots/`, with the layout.
 
 ### Time of each bench
 
@@ -227,32 +236,46 @@ The wall and CPU minutes of each bench in the same run, printed by
 `python3 doc/bench_times.py table`, from samples of /proc taken every 2 s by
 `python3 doc/bench_times.py watch` beside the run. A bench is a folder of the run; its CPU time
 sums its ngspice, Magic and Netgen processes. Processes shorter than 2 s and the Python of the
-command benches are not counted, and pytest (39 s) lies outside the table.
+command benches are not counted, and neither are pytest, which ran beside the sign-off, nor the
+OpenROAD flow's processes.
 
 | Bench | Wall minutes | CPU minutes |
 |---|---|---|
-| namtick/spec/whole | 37.8 | 101.5 |
-| namtick/spec/startup | 28.7 | 66.0 |
-| namtick/spec/supply | 24.6 | 47.8 |
-| namtick/spec/tuning | 15.7 | 44.7 |
-| namtick_converter/spec/converter | 6.0 | 9.8 |
-| namtick/spec/tc | 4.8 | 4.6 |
-| namtick/spec/clockgen | 2.5 | 3.2 |
-| namtick/spec/bias | 0.6 | 0.9 |
-| namtick/faults/bias_startup_dead | 0.2 | 0.7 |
-| namtick_converter/drc | 0.6 | 0.6 |
-| namtick_converter/faults/layout_bit0_pair | 0.5 | 0.5 |
-| namtick/spec/integrator | 0.5 | 0.4 |
+| namtick/spec/whole | 41.1 | 107.4 |
+| namtick/spec/startup | 24.3 | 56.4 |
+| namtick/spec/supply | 23.6 | 52.1 |
+| namtick/spec/tuning | 15.6 | 48.7 |
+| namtick_converter/spec/converter | 5.9 | 9.3 |
+| namtick/spec/model_cal | 6.8 | 7.8 |
+| namtick/spec/tc | 3.2 | 3.9 |
+| namtick/spec/clockgen | 2.3 | 3.7 |
+| namtick/faults/bias_startup_dead | 0.6 | 1.0 |
+| namtick/spec/bias | 0.5 | 0.8 |
+| namtick_converter/drc | 0.7 | 0.6 |
+| namtick/spec/integrator | 0.6 | 0.5 |
 | namtick_converter/cells/namtick_converter | 0.4 | 0.4 |
+| namtick_converter/faults/layout_bit0_pair | 0.3 | 0.3 |
 | namtick/cells/namtick_converter | 0.3 | 0.3 |
+| namtick/spec/model_ramp | 0.1 | 0.1 |
+| namtick/spec/flow | 3.6 | 0.0 |
 | namtick/spec/taps | 0.0 | 0.0 |
-| all | 41.7 | 281.5 |
+| all | 46.4 | 293.2 |
 
-The sign-off's simulations took 281.5 CPU minutes, within the 300 that the model's 200
-calibration samples are to share, which leaves them less than 20. The whole bench took 34.0,
-35.0 and 37.8 CPU minutes at ss_cold, tt and ff_hot (ngspice's own analysis time), against an
-aim of 25 a corner; it is the longest path of the run and stays on the pending list as
-`whole-cpu`.
+The sign-off's simulations took 293.2 CPU minutes in this run. The whole bench took 32.3, 36.3
+and 41.1 CPU minutes at ss_cold, tt and ff_hot (ngspice's own analysis time); the same deck took
+32.0, 32.6 and 34.7 in the run of 4a7d12e, so the cost of a run moves by up to a sixth with the
+load on the machine. The calibration samples took about 6.8 minutes on the cores left beside the
+whole bench; most of their runs last under 2 s and are missing from the table.
+
+### CI time
+
+Three clean-clone CI runs with the model, the logic bench and the flow all ended green and all
+took longer than 45 minutes: 2704 s on 4a7d12e, 2794 s on 6f091c7 (one OpenBLAS thread a process,
+shorter VCO runs in the calibration samples, pytest beside the sign-off) and 2908 s on 8d27164,
+which also split the tuning bench into two chains side by side and was reverted, since the extra
+processes slowed the whole bench to 43.6 minutes of wall time. In each run the last bench was the
+tuning bench or the whole bench, after some 35 minutes in which all eight cores were busy. CI's
+time stays on the pending list as `ci-time`.
 
 ## Using it
 
