@@ -83,8 +83,7 @@ def start(deck: str, name: str, folder: Path) -> Started:
     # by one; stdbuf keeps every printed line whole.
     with open(log_path, "w") as log:
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck_path.name], cwd=folder,
-                                   stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     return Started(process, log_path)
 
 
