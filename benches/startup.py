@@ -17,14 +17,15 @@ from trim import best_tap
 RAMP = 10e-6
 CODE = 64
 
-# start-up figures come from this window, the supply steps follow it
-SETTLED = 36e-6
+# The final frequency is the mean of the whole divider cycles in the settled window, and the
+# supply steps follow it. The last few cycles before 36 us still lay 0.12% above the settled
+# frequency at ss_cold, which moved settling there by 1.4 us.
+SETTLED = 60e-6
+FINAL_WINDOW = (45e-6, SETTLED)
 SETTLE_TOLERANCE = 0.005
-FINAL_CYCLES = 4
 
-# A wake from a kept code starts further from lock than code 64 does, and at ss_cold it had not
-# settled by 36 us, so the wake runs take a longer window.
-WAKE_WINDOW = 60e-6
+# the two halves of the final window must agree to a tenth of the settling tolerance
+FINAL_DRIFT = 0.0005
 
 # supply steps after lock
 SUPPLY_RANGE = (1.5, 1.95)
@@ -87,8 +88,9 @@ def supply_source(vdd: float, steps: list[Step]) -> str:
 
 
 def body(vdd: float, tap: int, code: int, steps: list[Step], stop: float) -> str:
+    # vddd at the level of vdda, as when awake, also where a row moves vdda off the corner
     lines = [
-        "vddd vddd 0 {vddd}",
+        f"vddd vddd 0 {vdd}",
         supply_source(vdd, steps),
         f"rsupply supply vdda {SOURCE_OHMS}",
     ]
@@ -96,7 +98,7 @@ def body(vdd: float, tap: int, code: int, steps: list[Step], stop: float) -> str
         lines.append(f"rt{bit} trim{bit} {'vdda' if (tap >> bit) & 1 else '0'} 10k")
 
     # code lines held by the always-on logic
-    lines.append("vcode code_high 0 {vddd}")
+    lines.append(f"vcode code_high 0 {vdd}")
     for bit in range(7):
         lines.append(f"rc{bit} code{bit} {'code_high' if (code >> bit) & 1 else '0'} 1k")
 
@@ -120,9 +122,8 @@ def body(vdd: float, tap: int, code: int, steps: list[Step], stop: float) -> str
     return "\n".join(lines)
 
 
-def simulate(corner: Corner, tap: int, code: int, steps: list[Step], folder,
-             window: float = SETTLED) -> measure.RawPlot:
-    stop = steps[-1].start + steps[-1].hold if steps else window
+def simulate(corner: Corner, tap: int, code: int, steps: list[Step], folder) -> measure.RawPlot:
+    stop = steps[-1].start + steps[-1].hold if steps else SETTLED
     deck = corner.deck(f"Namtick start-up at code {code}", body(corner.vdd, tap, code, steps, stop))
     log = run(deck, "startup", folder)
     cpu = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(),
@@ -141,25 +142,52 @@ def clock_edges(plot: measure.RawPlot) -> np.ndarray:
     return measure.crossings(time, wave, 0.0)
 
 
-def startup_figures(plot: measure.RawPlot, window: float = SETTLED) -> dict:
-    """Settling and overshoot of the divider cycles in the start-up window."""
-    time = plot.scale.real
-    edges = clock_edges(plot)
-    edges = edges[edges <= window]
-    if len(edges) < 16 * (FINAL_CYCLES + 8) + 1:
-        raise measure.MeasureError(f"{len(edges)} clock edges before {window * 1e6:.0f} us")
+def divider_cycles(edges: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Start, end and mean frequency of each run of 16 clock periods from the first edge."""
     groups = (len(edges) - 1) // 16
     marks = edges[: groups * 16 + 1 : 16]
-    starts, freqs = marks[:-1], 16 / np.diff(marks)
-    final = float(freqs[-FINAL_CYCLES:].mean())
+    return marks[:-1], marks[1:], 16 / np.diff(marks)
+
+
+def final_frequency(starts, ends, begin: float, end: float) -> tuple[float, float]:
+    """Mean frequency of the whole divider cycles inside a window, and the drift between its
+    halves as a fraction."""
+    inside = np.nonzero((starts >= begin) & (ends <= end))[0]
+    if len(inside) < 4:
+        raise measure.MeasureError(f"{len(inside)} divider cycles between {begin * 1e6:.0f} and "
+                                   f"{end * 1e6:.0f} us, 4 needed")
+    half = len(inside) // 2
+    first, second = inside[:half], inside[len(inside) - half:]
+
+    def mean(cycles):
+        return 16 * len(cycles) / (ends[cycles[-1]] - starts[cycles[0]])
+
+    final = 16 * len(inside) / (ends[inside[-1]] - starts[inside[0]])
+    return final, mean(second) / mean(first) - 1
+
+
+def startup_figures(plot: measure.RawPlot) -> dict:
+    """Settling and overshoot of the divider cycles until the end of the settled window."""
+    edges = clock_edges(plot)
+    edges = edges[edges <= SETTLED]
+    if len(edges) < 16 * 12 + 1:
+        raise measure.MeasureError(f"{len(edges)} clock edges before {SETTLED * 1e6:.0f} us")
+    starts, ends, freqs = divider_cycles(edges)
+    final, drift = final_frequency(starts, ends, *FINAL_WINDOW)
+    if abs(drift) > FINAL_DRIFT:
+        raise measure.MeasureError(f"the final window drifts by {100 * drift:.4f}% between its "
+                                   f"halves, so the loop has not settled by "
+                                   f"{FINAL_WINDOW[0] * 1e6:.0f} us")
     settle = measure.settle_time(starts, freqs, final, SETTLE_TOLERANCE)
-    ready = last_rise(plot, "xcore.ready", window)
+    ready = last_rise(plot, "xcore.ready", SETTLED)
     return {
         "final_mhz": final / 1e6,
+        "final_drift_pct": 100 * drift,
         "settle_us": settle * 1e6,
         "overshoot_pct": measure.overshoot_pct(freqs, final),
+        "peak_us": float(starts[np.argmax(freqs)]) * 1e6,
         "ready_us": ready * 1e6,
-        "release_us": last_rise(plot, "xcore.release", window) * 1e6,
+        "release_us": last_rise(plot, "xcore.release", SETTLED) * 1e6,
         "ready_to_settled_us": (settle - ready) * 1e6,
     }
 
@@ -213,26 +241,29 @@ def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--code", type=int, action="append",
                         help="start-up only, at this kept code (repeatable)")
-    codes = parser.parse_args().code
+    parser.add_argument("--start-only", action="store_true",
+                        help="start-up at code 64 without the supply steps")
+    options = parser.parse_args()
     corner = Corner()
     tap = best_tap(corner)
     print(f"tap = {tap}")
 
-    if not codes:
-        steps = steps_for(corner.vdd, corner.name in SMALL_STEP_CORNERS)
-        plot = simulate(corner, tap, CODE, steps, corner.folder)
-        figures = startup_figures(plot)
-        figures.update(step_figures(plot, steps, figures["final_mhz"] * 1e6))
-        for name, value in figures.items():
-            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    if options.code:
+        for code in options.code:
+            if not 0 <= code <= 127:
+                raise SystemExit(f"code {code} is not a 7-bit code")
+            plot = simulate(corner, tap, code, [], corner.folder / f"code{code}")
+            for name, value in startup_figures(plot).items():
+                print(f"code{code}_{name} = {value:.4f}")
         return 0
 
-    for code in codes:
-        if not 0 <= code <= 127:
-            raise SystemExit(f"code {code} is not a 7-bit code")
-        plot = simulate(corner, tap, code, [], corner.folder / f"code{code}", WAKE_WINDOW)
-        for name, value in startup_figures(plot, WAKE_WINDOW).items():
-            print(f"code{code}_{name} = {value:.4f}")
+    steps = [] if options.start_only else steps_for(corner.vdd, corner.name in SMALL_STEP_CORNERS)
+    plot = simulate(corner, tap, CODE, steps, corner.folder)
+    figures = startup_figures(plot)
+    if steps:
+        figures.update(step_figures(plot, steps, figures["final_mhz"] * 1e6))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

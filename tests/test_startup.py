@@ -98,11 +98,11 @@ def test_startup_and_step_figures():
 
 
 def test_release_falls_are_counted():
-    plot, steps = made_up_run(SEGMENTS, release_dips=(30e-6, 45e-6, 70e-6))
+    plot, steps = made_up_run(SEGMENTS, release_dips=(30e-6, 70e-6, 85e-6))
     assert startup.step_figures(plot, steps, REFERENCE)["release_falls"] == 2
 
 
-@pytest.mark.parametrize("release_at", [45e-6, 1.0])
+@pytest.mark.parametrize("release_at", [65e-6, 1.0])
 def test_release_must_rise_before_the_steps(release_at):
     plot, steps = made_up_run(SEGMENTS, release_at=release_at)
     with pytest.raises(MeasureError, match="release"):
@@ -110,6 +110,38 @@ def test_release_must_rise_before_the_steps(release_at):
 
 
 def test_a_stalled_clock_fails():
-    plot, steps = made_up_run(SEGMENTS, clock_stops=63e-6)
+    plot, steps = made_up_run(SEGMENTS, clock_stops=75e-6)
     with pytest.raises(MeasureError):
         startup.step_figures(plot, steps, REFERENCE)
+
+
+def test_final_frequency_comes_from_the_settled_window():
+    # 0.3% high until 40 us, then settled: the last cycles before 36 us are not the final
+    plot, _ = made_up_run([(0.0, 10e6), (15e-6, REFERENCE * 1.003), (40e-6, REFERENCE)])
+    figures = startup.startup_figures(plot)
+    assert figures["final_mhz"] == pytest.approx(16.0, rel=1e-5)
+    assert figures["overshoot_pct"] == pytest.approx(0.3, rel=1e-2)
+    assert figures["settle_us"] == pytest.approx(15.0, abs=1.1)
+    assert abs(figures["final_drift_pct"]) < 1e-3
+
+    # 0.6% high until 40 us: settled only from there
+    plot, _ = made_up_run([(0.0, 10e6), (15e-6, REFERENCE * 1.006), (40e-6, REFERENCE)])
+    assert startup.startup_figures(plot)["settle_us"] == pytest.approx(40.0, abs=1.1)
+
+
+@pytest.mark.parametrize("share", [0.002, -0.002])
+def test_a_final_window_that_drifts_fails(share):
+    plot, _ = made_up_run([(0.0, 10e6), (17e-6, REFERENCE), (53e-6, REFERENCE * (1 + share))])
+    with pytest.raises(MeasureError, match="drifts"):
+        startup.startup_figures(plot)
+
+
+def test_final_halves_of_unequal_cycles():
+    edges = np.concatenate([np.arange(0, 16 * 20 + 1) / 10e6,
+                            2.001e-6 * 16 + np.arange(1, 16 * 20 + 1) / 20e6])
+    starts, ends, freqs = startup.divider_cycles(edges)
+    assert freqs[:20] == pytest.approx(10e6)
+    final, drift = startup.final_frequency(starts, ends, 0.0, 1.0)
+    assert drift > 0.9
+    final, drift = startup.final_frequency(starts, ends, 0.0, 16 * 20 / 10e6)
+    assert final == pytest.approx(10e6) and drift == pytest.approx(0.0, abs=1e-9)
