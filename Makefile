@@ -97,6 +97,16 @@ crossings: build
 	mkdir -p doc/results
 	$(PYTHON) benches/crossings_report.py build/crossings/spec $(CROSSING_CORNERS) $(CROSSING_BENCHES)
 
+# Start-up at code 64 at the twelve crossings of process, supply and temperature, outside CI
+STARTUP_CROSSINGS := benches/startup_crossings.toml
+
+.PHONY: startup-crossings
+startup-crossings: layout
+	rm -rf build/startup_crossings
+	-$(SIGNOFF) sim $(STARTUP_CROSSINGS) startup_crossing -j 8 --out build/startup_crossings
+	mkdir -p doc/results
+	$(PYTHON) benches/startup_crossings_report.py build/startup_crossings/spec $(STARTUP_CROSSINGS) $$(git rev-parse --short HEAD) doc/results/startup_crossings.rst
+
 # Start-up at the kept codes 0 and 127 at ss_cold and ff_hot, outside CI
 .PHONY: wake
 wake: layout

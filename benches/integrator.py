@@ -46,7 +46,7 @@ def body(tap: int, length: float) -> str:
         "xota vdda 0 vref vf out ib ready readyb namtick_ota",
         "vprobe vc out dc 0 ac 0",
         "iprobe 0 out dc 0 ac 0",
-        "xint vf vc 0 namtick_integrator",
+        "xint vf vc cz 0 namtick_integrator",
         "* The integrator has no DC feedback, so 1 G across it (a pole near 8 Hz) gives it an",
         "* operating point.",
         "rdc vc vf 1g",

@@ -110,7 +110,7 @@ def body(probes, vdd: float, tap: int) -> tuple[str, float]:
             f"+ release releaseb vc{index} vpre_a{index} vpre_c namtick_converter",
             f"xota{index} vdda 0 vref{index} vf{index} vc{index} ib{index} release releaseb "
             "namtick_ota",
-            f"xint{index} vf{index} vc{index} 0 namtick_integrator",
+            f"xint{index} vf{index} vc{index} cz{index} 0 namtick_integrator",
             "* the VCO input: its sample gate and 1.33 pF hold capacitor",
             f"xsn{index} vc{index} {clocks[4]} hold{index} 0 sky130_fd_pr__nfet_01v8_lvt w=1 "
             "l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",

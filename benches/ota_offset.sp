@@ -25,7 +25,7 @@ xbiasoff vdda 0 iboff readybias readybbias namtick_bias
 creadybias readybias 0 20f
 creadybbias readybbias 0 20f
 xoff vdda 0 refoff vfoff vcoff iboff readyoff readyboff namtick_ota
-xintoff vfoff vcoff 0 namtick_integrator
+xintoff vfoff vcoff czoff 0 namtick_integrator
 xrrefoff cm refoff 0 sky130_fd_pr__res_high_po w=1 l=74
 xrvfoff cm vfoff 0 sky130_fd_pr__res_high_po w=1 l=113
 vreadyoff readyoffs 0 pulse(0 {vdd} 3u 20n 20n 1 2)

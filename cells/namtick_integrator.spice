@@ -1,6 +1,6 @@
 * Namtick integrator network: C_INT with its zero resistor R_z
 
-.subckt namtick_integrator vf vc vss
+.subckt namtick_integrator vf vc cz vss
 
 * C_INT, 20 pF from four 50 x 50 um cap_mim_m3_1
 * With |K_VCO| near 39 MHz/V and the sampled VCO input, 10 pF rang as a limit cycle at tt, and

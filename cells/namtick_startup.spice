@@ -1,47 +1,34 @@
 * Namtick power-up sequence: presets, release timer and the ready crossing
 
-.subckt namtick_startup vdda vddd vss ib_ota ready readyb release releaseb vpre_a vpre_c ready_iso
+.subckt namtick_startup vdda vddd vss ib_ota ready readyb release releaseb vpre_a vpre_c vc cz vref
++ ready_iso
 
-* vc preset, a replica of the VCO's V-to-I, on until release
-* Eight copies of the VCO's pfet and resistor carry the current that rpx draws from vpre_c, so
-* vpre_c follows the VCO's threshold, resistor and supply. It puts the VCO about 15 to 25% slow at
-* tt and ff_hot and about 45% slow at ss_cold, where the ring needs more current for the same
-* frequency. The copies keep the source resistance near 12 kOhm against the OTA output.
-xrpd vdda ps vss sky130_fd_pr__res_high_po w=0.35 l=12.5 $ an eighth of the VCO's 93 kOhm
-xrv0  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 units of the VCO's V-to-I pfet
-xrv1  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv2  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv3  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv4  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv5  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv6  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv7  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv8  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv9  vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv10 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv11 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv12 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv13 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv14 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv15 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv16 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv17 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv18 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv19 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv20 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv21 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv22 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv23 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv24 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv25 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv26 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv27 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv28 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv29 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv30 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrv31 vpre_c vpre_c ps ps sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpx vpre_c pcn vss sky130_fd_pr__res_high_po w=0.35 l=118 $ 110 kOhm, sets how far below lock the preset lies
+* vc preset, on until release
+* The VCO locks with vc about a pfet threshold below vdda, so vpre_c is vdda less the drop of six
+* lvt pfet diodes at about 3 uA each. Without a resistor in series its slope against vdda is near
+* one, which keeps the VCO below lock at 1.95 V as well as at 1.5 V. The diodes are stiff (about
+* 2 kOhm), because C_INT draws a few microamps from vc while the supply ramps, and a 12 kOhm
+* source let vc lag the ramp by 50 mV at ss, -40 C, 1.95 V, where the clock then ran 12% fast.
+xrv0 vpre_c vpre_c vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six units, sets the preset's drop
+xrv1 vpre_c vpre_c vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv2 vpre_c vpre_c vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv3 vpre_c vpre_c vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv4 vpre_c vpre_c vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrv5 vpre_c vpre_c vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpx vpre_c pcn vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 56 kOhm, 12 to 27 uA until release
 xpcs pcn releaseb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1% of rpx
+
+* The converter's own preset switch is regular-Vt and nearly off at ss, -40 C, so this lvt pair
+* carries C_INT's current during the ramp.
+xvcn vc releaseb vpre_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcp vc release vpre_c vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* C_INT's far plate at V_REF until release
+* Otherwise the ramp charges C_INT through R_z and R1 || R2, and V_F still stood 14 mV above V_REF
+* at release at ss, 85 C, 1.5 V, a time constant of about 4 us that the OTA then integrated as a
+* frequency error. Through the string the charge is gone within about 2 us of the ramp's end.
+xczn cz releaseb vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xczp cz release vref vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * C_H preset, its own divider, on until release
 * A tap of the string would carry the preset's charging current through the string and lift V_REF
@@ -56,12 +43,12 @@ xrab vpre_a nab vss sky130_fd_pr__res_high_po w=1 l=26.52 $ three units
 xnab nab releaseb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries 25 uA at a small fraction of the 9 kOhm bottom
 
 * Release timer
-* The OTA is biased from ready, but its clamps and both presets let go only once a copy of the
+* The OTA is biased from ready, but its clamps and every preset let go only once a copy of the
 * OTA bias has charged cdl to the first stage's threshold, about 5.5 us after ready or 2.5 to 4 us
-* after the end of a fast supply ramp, whichever is later. While vdda rises, xcg drives more current into rg
-* than the leak takes, and xmgr, ten times the diode xmgd, holds cdl empty.
-* The wait matters because the ramp drives current through C_INT into V_F, and R_z with R1 || R2
-* takes about 2 us to let it die away. An OTA released earlier integrates it as a frequency error.
+* after the end of a fast supply ramp, whichever is later. While vdda rises, xcg drives more current
+* into rg than the leak takes, and xmgr, ten times the diode xmgd, holds cdl empty. The wait lets
+* the OTA settle and V_REF and V_F recover from the ramp. With 0.2 pF for cdl the loop at ss_cold
+* was let go 1.3 us sooner and overshot by 2.4% instead of 1.1%.
 xmd1 dl1 ib_ota vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four OTA bias units in series, about 0.1 uA
 xmd2 dl2 ib_ota dl1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd3 dl3 ib_ota dl2 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,6 +63,11 @@ xmdr dl readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xcg rg vdda sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, 90 to 120 nA on a 10 us ramp
 xmgd rg rg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takes what the leak leaves
 xmgr gr rg vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ ten times xmgd, outpulls the charging copy on a fast ramp
+* While the supply rises the VCO's bias lags it and the ring runs up to 10% faster than at the
+* same vc on a settled supply, so the detector also lifts vpre_c by about 30 mV until the ramp ends.
+xmbn bn rg vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as xmgr, about 1 uA on a 10 us ramp
+xmbd bn bn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp vpre_c bn vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 times the diode into the preset's 1.5 kOhm
 * The leak empties rg within about a microsecond once the ramp ends, where the diode alone would
 * leave a subthreshold tail of several microseconds at ss_cold.
 xml1 ln1 ib_ota vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the same copy

@@ -94,7 +94,7 @@ def deck_body(vdd: float, temp: float, null_temps=()) -> str:
     ]
 
     # integrator network, vc at ground
-    lines += [f"vint vint 0 dc {FORCED_X * vdd} ac 1", "xint vint 0 0 namtick_integrator"]
+    lines += [f"vint vint 0 dc {FORCED_X * vdd} ac 1", "xint vint 0 czint 0 namtick_integrator"]
 
     # measurements
     lines += [".options reltol=1e-4", ".control", "set num_threads=1"]
