@@ -503,6 +503,50 @@ still met, with 3.3 us and 0.95% of margin. The tap and the 5% longer resistors 
 gain at ss_cold by about 8%, which slows the loop, and a smaller C_INT would win it back, but
 that needs the phase margin, start-up and whole benches at every corner again and was not tried.
 
+**Start-up overshot at the crossings of supply and temperature.** The start-up bench ran only at
+the three sign-off corners. At ss with 1.95 V the clock ran 12.4% (-40 C) and 5.8% (85 C) above
+its final frequency before release, and at 85 C with 1.5 V it overshot by 8.1% (ss) and 7.7% (tt)
+after release (``startup_crossing`` rows, schematic with the extracted converter, commit
+4f6f155). The bench also took its final frequency from the last four divider cycles before
+36 us, which at ss_cold still lay 0.12% above the settled value, so the final now comes from the
+whole cycles between 45 and 60 us.
+
+There were two causes. The replica preset of vc sat only 3 to 5% below lock at ss and 1.95 V,
+while its 12 kOhm source and the converter's regular-Vt preset switch let vc fall 40 to 70 mV
+behind the ramp as C_INT charged. At 85 C and 1.5 V the ramp's charge on C_INT still flowed
+through R_z into V_F at release, 14 mV above V_REF with a time constant of about 4 us, and the
+OTA integrated it as a frequency error. The attempts below are scratch runs at the crossings, on
+decks built from the bench's own netlist with a 48 us window.
+
+- Attempt 1: V_F held at V_REF until release. 13.7% at ss, -40 C, 1.95 V, 3.9% at ss, 85 C,
+  1.5 V, and ss_cold settled at 30.7 us.
+- Attempt 2: C_INT's far plate held at V_REF until release, so the charge leaves through the
+  string. 0.85% and 0.08% at 85 C and 1.5 V (ss, tt), but 16.1% at ss, -40 C, 1.95 V, because
+  vc now had to charge C_INT against a fixed plate through the 12 kOhm preset.
+- Attempt 3: attempt 2 with a stiff preset (lvt diodes from vdda into a resistor, no series
+  resistor, so the slope against vdda is near one) behind the converter's switch. 6.1% at ss,
+  -40 C, 1.95 V, where vc lagged the stiff preset by up to 68 mV across that switch.
+- Attempt 4: attempt 3 with an lvt switch of its own from the preset to vc. Nothing ran fast
+  before release, but the preset sat 215 mV above the lock vc at ss_cold and 187 mV at ff_hot,
+  and the loop then overshot by 5.0% and 3.8% after release. The overshoot after release grows
+  faster than the distance from lock.
+- The preset's level was then swept. With lvt diodes its distance from lock differs by about
+  110 mV between ss and ff at 1.95 V and by about 130 mV between -40 and 85 C at 1.5 V, so no
+  level suits every crossing. Lowered until ff_hot overshot 1.0%, it left ss at 85 C and 1.95 V
+  within 2 mV of lock, where the clock then ran 10% fast during the ramp, because the VCO's bias
+  lags a rising supply. Series resistance, a regular-Vt diode and a supply-dependent lift were
+  tried on the operating point alone and each gave a worse spread.
+- Attempt 5, in the design: attempt 4 at that lower level (six diodes of w = 4 into 56 kOhm), with
+  the ramp detector lifting the preset by about 30 mV while vdda rises. The 0.2 pF timer tried
+  with it let ss_cold go 1.3 us sooner and overshoot by 2.4%, so the timer stays at 0.35 pF,
+  where ss_cold overshot by 1.1% and settled at 29.5 us. A C_H preset of 4 or 3.5 units in 21
+  instead of 3 removed a small rise of vc at release at ss_cold but overshot by 2.8 to 11% at
+  85 C.
+
+The twelve crossings of the repaired circuit are in ``doc/results/startup_crossings.rst``.
+ss_cold is still the crossing nearest its limits, and its settling moved between 29.2 and 30.8 us
+over the variants above with little relation to the preset's level.
+
 **The lock-point search spent about seven probe runs a point.** Each round probed two
 frequencies a code, and every lock point started afresh from two probes 1% apart. The search
 (``namtick/roots.py``) now probes one frequency a round and aims it 0.001% past its estimate, on
