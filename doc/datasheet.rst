@@ -32,10 +32,13 @@ Block diagram
 
 The OTA integrates the difference between V_F and V_REF on C_INT, and the VCO samples vc once per
 divider cycle, right after phi1. A beta-multiplier bias raises ready once it is up, and the
-start-up cell holds vc and V_A at their presets until the OTA has settled and the supply ramp has
-ended. The vc preset puts the VCO below its lock frequency at every corner, and the loop pulls in
-from below. The converter core (R1, R2, C_R, C_H and their switches) is drawn in Magic. The other
-analog blocks are SPICE netlists of SKY130 devices, and the search is ``rtl/namtick_cal.sv``.
+start-up cell holds vc, V_A and the far plate of C_INT at their presets until the OTA has settled
+and the supply ramp has ended. The loop then pulls in from below. At the twelve crossings of
+process, 1.5 and 1.95 V and -40 and 85 C, start-up from a 10 us ramp at code 64 settled within
+29.49 us and overshot by at most 1.78% (``doc/results/startup_crossings.rst``, schematic with the
+converter extracted). The converter core (R1, R2, C_R, C_H and their switches) is drawn in Magic.
+The other analog blocks are SPICE netlists of SKY130 devices, and the search is
+``rtl/namtick_cal.sv``.
 
 Pins
 ----
@@ -172,7 +175,7 @@ over once ready is back, so a brown-out with the reference present costs only ti
 is removed and vddd stays up. lock falls with ready and the code is held. At wake no search runs.
 The loop starts from the kept code, and lock rises again once clk_out has run WAKE cycles after
 ready, which is about 64 us at 16 MHz. The Icarus testbenches of a late ready, of ready falling
-inside a window and of sleep and wake pass in the CI run of 6f091c7 (rows
+inside a window and of sleep and wake pass in the CI run of 175393c (rows
 ``search_waits_for_ready`` and ``lock_waits_for_wake``).
 
 A supply step after lock moves clk_out, because the VCO's V-to-I and its hold capacitor are
@@ -183,7 +186,7 @@ start-up bench re-engaged the presets (row ``supply_step_release``).
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit 6f091c7, in which ``namtick`` and
+The figures come from the clean-clone CI run of commit 175393c, in which ``namtick`` and
 ``namtick_converter`` both ended SIGNOFF PASS. Min and Max
 are taken over the three corners below and over any mismatch samples, and Typ is tt (the mean of
 the tt samples for a mismatch row). A dash means that the figure is not run at tt, or is run at tt
@@ -223,7 +226,7 @@ with its extracted parasitics.
 
 The table below is printed by this command, where RUN is the folder of the CI run::
 
-    python3 doc/datasheet_table.py RUN/build/signoff --run "CI run of 6f091c7"
+    python3 doc/datasheet_table.py RUN/build/signoff --run "CI run of 175393c"
 
 .. list-table::
    :header-rows: 1
@@ -236,159 +239,159 @@ The table below is printed by this command, where RUN is the folder of the CI ru
      - Source
      - Run
    * - Calibrated frequency error (magnitude), 4 us settling and 4 us windows
-     - 0.0554
-     - 0.6339
-     - 1.857
+     - 0.6992
+     - 1.619
+     - 1.861
      - %
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Frozen code, 4 us settling and 4 us windows
      - 2
-     - 54
-     - 116
+     - 52
+     - 114
      -
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Temperature coefficient, box over -40 to 85 C at 1.8 V
      - 66.34
      - 68.45
      - 71.76
      - ppm/C
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Supply sensitivity, 1.5 to 1.95 V
      - 0.4174
      - 0.5036
      - 0.5455
      - %/V
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Supply sensitivity, 10 mismatch samples a corner
      - 0.2984
      - 0.5475
      - 0.8836
      - %/V
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Power from vdda, search frozen
      - 55.56
-     - 86.54
-     - 122.3
+     - 86.76
+     - 122.7
      - uW
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Power of the logic at 16 MHz, search frozen
      - –
      - 31.63
      - –
      - uW
      - extracted (routed logic)
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Start-up settling to 0.5%, code 64, 10 us ramp
-     - 18.45
-     - 19.45
-     - 28.45
+     - 18.99
+     - 18.99
+     - 29.49
      - us
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Start-up overshoot, code 64, 10 us ramp
-     - 0.3005
-     - 0.3005
-     - 1.342
+     - 0.2959
+     - 0.2959
+     - 1.296
      - %
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Frequency change after vdda rises 50 mV in 100 ns
      - –
-     - 8.51
+     - 9.747
      - –
      - %
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Frequency change after vdda falls 50 mV in 100 ns
      - –
-     - -8.515
+     - -8.298
      - –
      - %
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Back within 0.6% after the 50 mV rise
      - –
-     - 5.999
+     - 5.227
      - –
      - us
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Back within 0.6% after the 50 mV fall
      - –
-     - 6.028
+     - 5.578
      - –
      - us
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Tuning span
      - 30.01
      - 30.25
      - 30.48
      - %
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Tuning step, largest
      - 0.677
      - 0.6826
      - 0.6892
      - %
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Tuning span, converter alone
      - 30.17
      - 30.42
      - 30.62
      - %
      - extracted
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Tuning step, converter alone
      - 0.6784
      - 0.6851
      - 0.6936
      - %
      - extracted
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Range margin at the corner's tap
      - 3.074
      - 26.21
      - 26.21
      - %
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - clk_out period ripple, peak to peak
-     - 0.2431
-     - 0.2431
-     - 0.4757
+     - 0.2272
+     - 0.2272
+     - 0.4538
      - %
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Integrator phase margin
      - 78.54
      - 88.88
      - 101
      - deg
      - schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Calibration yield, 200 samples at ss_cold, -40 and 85 C
      - 1
      - –
      - 1
      -
      - model
-     - CI run of 6f091c7
+     - CI run of 175393c
    * - Model against transistors, locked frequency
-     - 0.0071
-     - 0.0425
-     - 0.1888
+     - 0.0124
+     - 0.0145
+     - 0.1931
      - %
      - model, schematic
-     - CI run of 6f091c7
+     - CI run of 175393c
 
 The calibrated error and the frozen code come from the whole-circuit bench, which runs the search
 with 4 us settling and 4 us windows. Its row is held to 2.5%, which adds one count of a 4 us window
@@ -419,22 +422,22 @@ Plots
 .. figure:: plots/temperature.png
 
    Locked frequency against temperature at code 64 and 1.8 V, from the ``tc`` bench of the CI
-   run of 6f091c7 (schematic, converter extracted).
+   run of 175393c (schematic, converter extracted).
 
 .. figure:: plots/supply.png
 
    Locked frequency against vdda at code 64 and each corner's temperature, from the ``supply``
-   bench of the CI run of 6f091c7 (schematic, converter extracted).
+   bench of the CI run of 175393c (schematic, converter extracted).
 
 .. figure:: plots/tuning.png
 
    Locked frequency against code at each corner's tap, from the ``tuning`` bench of the CI run of
-   6f091c7 (schematic, converter extracted).
+   175393c (schematic, converter extracted).
 
 .. figure:: plots/startup.png
 
    Start-up from a 10 us supply ramp at code 64, from the ``startup`` bench of the CI run of
-   6f091c7 (schematic, converter extracted).
+   175393c (schematic, converter extracted).
 
 .. figure:: plots/layout.png
 
@@ -443,13 +446,15 @@ Plots
 .. figure:: plots/calibration.png
 
    Calibrated frequency error of the model's product search over 200 mismatch samples at each of
-   −40 and 85 C at ss_cold, from the ``model_cal`` bench of the CI run of 6f091c7 (model, with
+   −40 and 85 C at ss_cold, from the ``model_cal`` bench of the CI run of 175393c (model, with
    parameters from each sample's own block runs on schematic transistors and the extracted
    converter).
 
-Start-up at a wake, from the kept codes 0 and 127, is recorded in ``doc/results/wake.rst``, and
-each block's shortest bench at the crossings of the ranges in ``doc/results/crossings.rst``. Both
-run outside CI.
+Start-up at a wake, from the kept codes 0 and 127, is recorded in ``doc/results/wake.rst`` (runs
+made before the start-up cell took its present presets at commit 5c5cef6, and not repeated since),
+start-up at code 64 at the twelve crossings of process, supply and temperature in
+``doc/results/startup_crossings.rst``, and each block's shortest bench at the crossings of the
+ranges in ``doc/results/crossings.rst``. All three run outside CI.
 
 What was not simulated
 ----------------------

@@ -533,15 +533,16 @@ decks built from the bench's own netlist with a 48 us window.
 - The preset's level was then swept. With lvt diodes its distance from lock differs by about
   110 mV between ss and ff at 1.95 V and by about 130 mV between -40 and 85 C at 1.5 V, so no
   level suits every crossing. Lowered until ff_hot overshot 1.0%, it left ss at 85 C and 1.95 V
-  within 2 mV of lock, where the clock then ran 10% fast during the ramp, because the VCO's bias
-  lags a rising supply. Series resistance, a regular-Vt diode and a supply-dependent lift were
+  about 2 mV above the VCO's lock vc on a settled supply (operating point), and there the clock
+  ran 10% fast during the ramp, because the VCO's bias lags a rising supply. Series resistance, a regular-Vt diode and a supply-dependent lift were
   tried on the operating point alone and each gave a worse spread.
 - Attempt 5, in the design: attempt 4 at that lower level (six diodes of w = 4 into 56 kOhm), with
   the ramp detector lifting the preset by about 30 mV while vdda rises. The 0.2 pF timer tried
   with it let ss_cold go 1.3 us sooner and overshoot by 2.4%, so the timer stays at 0.35 pF,
   where ss_cold overshot by 1.1% and settled at 29.5 us. A C_H preset of 4 or 3.5 units in 21
   instead of 3 removed a small rise of vc at release at ss_cold but overshot by 2.8 to 11% at
-  85 C.
+  85 C. Letting the C_H preset go before the OTA, from a second inverter on the timer with a lower
+  threshold, changed nothing at ss_cold, where both thresholds lie near 0.6 V.
 
 The twelve crossings of the repaired circuit are in ``doc/results/startup_crossings.rst``.
 ss_cold is still the crossing nearest its limits, and its settling moved between 29.2 and 30.8 us

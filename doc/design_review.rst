@@ -423,6 +423,11 @@ nothing was simulated in the review. The fix and cover columns say what was then
      - low
      - The start-up bench prints the deviation and recovery of both steps at every corner.
      - ``startup`` figures ``step300_*`` and ``step50_*``
+   * - Start-up ran at three corners only. At ss, 1.95 V and at 85 C, 1.5 V it overshot 5.8
+       to 12.4%.
+     - high
+     - Stiff vc preset, C_INT's far plate held at V_REF until release.
+     - ``startup_crossing`` rows, ``make startup-crossings``
 
 Checked and found sound in the same review: the tap rule and its removal of the string's and the
 presets' current, a tap step of 3.37% in R_eq, equal lengthening of R1 and R2 keeping the null,

@@ -51,11 +51,17 @@ while vdda rises faster than about 0.1 V/us, so on a slower ramp the loop is let
 ramp ends. The wake count also outlasts a 20 us ramp (testbench case "wake on a ramp"), but
 start-up on such a ramp was not run.
 
-At power-up the loop starts from two presets. vc comes from a replica of the VCO's V-to-I, which
-puts the VCO below its lock frequency at every corner, and the hold node V_A of the converter from
-its own switched divider. The OTA is biased at ready but held at its balance point, and a release
-timer lets go of the OTA and both presets only once the OTA has settled and the supply ramp has
-ended, so the loop pulls in from below without overshoot. The whole power-up sequence (both
+At power-up the loop starts from presets. vc is held at vdda less the drop of six lvt pfet diodes,
+which follows vdda with a slope near one, and a ramp detector raises it by about 30 mV while vdda
+rises, because the VCO's bias lags a rising supply and the ring then runs faster than at the same
+vc on a settled supply. The hold node V_A of the converter comes from its own switched divider, and
+C_INT's far plate is held at V_REF, so the charge that the ramp puts on C_INT leaves through the
+string instead of through V_F. The OTA is biased at ready but held at its balance point, and a
+release timer lets go of the OTA and every preset once the OTA has settled and the supply ramp has
+ended. At the twelve crossings of process, supply and temperature the highest divider cycle
+comes after release, the overshoot is at most 1.78% (tt, 85 C, 1.95 V) and settling takes at most
+29.49 us (ss, -40 C, 1.5 V), in the `make startup-crossings` run of commit 5c5cef6 (schematic,
+converter extracted, `doc/results/startup_crossings.rst`). The whole power-up sequence (the
 presets, the release timer and the ready crossing into vddd) is one cell,
 `cells/namtick_startup.spice`. Once release is high it is latched until ready falls: the ramp
 detector reaches the timer capacitor only through a switch that release opens, and a weak pfet
@@ -149,27 +155,28 @@ netlist.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 6f091c7, on 8 cores with
-nothing else running, which took 2794 s (46.6 minutes), over the 45 minutes that CI must stay
-under (see CI time below). Both configurations ended SIGNOFF PASS: `namtick` with all 32 of its
-spec items met and both faults caught, and `namtick_converter` with DRC zero, LVS matched and its
-step and span met on the extracted layout. The project's own open items on `signoff/pending` carry
-no colon and are not checks of the sign-off.
+The figures below come from the clean-clone run of `.ci/run` on commit 175393c, on 8 cores with
+nothing else running but a sampler of /proc, which took 3489 s (58.2 minutes), over the 45 minutes
+that CI must stay under (see CI time below). Both configurations ended SIGNOFF PASS: `namtick` with
+all 36 of its spec items met and both faults caught, and `namtick_converter` with DRC zero, LVS
+matched and its step and span met on the extracted layout. pytest passed 202 tests. The project's
+own open items on `signoff/pending` carry no colon and are not checks of the sign-off.
 
-The model's search froze a code two steps from the transistors' at ss_cold, the same one at tt
-and one step away at ff_hot, and its frequency at the transistors' code lay within 0.19% (ss_cold), 0.043% (tt) and
-0.007% (ff_hot) of theirs. All 400 calibration samples (200 at each of -40 and 85 C at ss_cold)
-lay within 0.6%. The logic bench around the model counted no failure, and the routed logic met
-both Liberty corners with 0.196 ns of least slack (hold at the fast corner).
+The model's search froze a code two steps from the transistors' at ss_cold and at tt and one step
+away at ff_hot, and its frequency at the transistors' code lay within 0.19% (ss_cold), 0.015% (tt)
+and 0.012% (ff_hot) of theirs. All 400 calibration samples (200 at each of -40 and 85 C at
+ss_cold) lay within 0.6%. The logic bench around the model counted no failure, and the routed logic
+met both Liberty corners with 0.196 ns of least slack (hold at the fast corner).
 
-The whole bench froze code 2 at ss_cold, 54 at tt and 116 at ff_hot, on taps 6, 3 and 3, with
-lock 88.0, 87.0 and 87.0 us into the run. Power with the search frozen is 86.5 uW at tt. Start-up
-settles in 28.45 us at ss_cold against a limit of 30. The rows nearest their limits are
-`tuning_span` at ff_hot (30.01% against at least 30) and `converter_step` at ss_cold (0.6936%
-against at most 0.7).
-After lock, a step of vdda by 50 mV in 100 ns at tt moves the 16-period frequency by +8.51%
-(up) and -8.51% (down), and it is back within 0.6% 6.00 and 6.03 us later; steps of 0.3 V in
-1 us moved it by +66.1% and -50.6% at ss_cold, -54.2% and +60.7% at tt and -37.0% and +36.6% at
+The whole bench froze code 2 at ss_cold, 52 at tt and 114 at ff_hot, on taps 6, 3 and 3, with
+lock 88.0, 87.0 and 87.0 us into the run. Power with the search frozen is 86.8 uW at tt. Start-up
+settles in 29.49 us at ss_cold against a limit of 30, and the four start-up rows at the crossings
+of supply and temperature settle by 23.07 us with at most 0.44% of overshoot. The rows nearest
+their limits are `tuning_span` at ff_hot (30.01% against at least 30), `converter_step` at ss_cold
+(0.6936% against at most 0.7) and `startup_settle` at ss_cold.
+After lock, a step of vdda by 50 mV in 100 ns at tt moves the 16-period frequency by +9.75%
+(up) and -8.30% (down), and it is back within 0.6% 5.23 and 5.58 us later; steps of 0.3 V in
+1 us moved it by +70.6% and -49.4% at ss_cold, -56.0% and +60.0% at tt and -37.0% and +36.5% at
 ff_hot, and release fell in none of them (`startup` bench). vdda should therefore come from a
 quiet supply.
 
@@ -184,14 +191,14 @@ values shown.
 
 | Row | Limit | ss_cold | tt | ff_hot | Unit | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 2.5 | – | 0.6339 | – | % | 1.866 | schematic |
-| function | ≤ 2.5 | 1.857 | 0.6339 | 0.0554 | % | 0.6434 | schematic |
-| code_vs_model | ≤ 4 | 2 | 0 | 1 | steps | 2 | schematic |
-| model_agreement | ≤ 0.3 | 0.1888 | 0.0425 | 0.0071 | % | 0.1112 | schematic |
-| power | ≤ 120 | – | 86.54 | – | uW | 33.46 | schematic |
+| function_tt | ≤ 2.5 | – | 1.619 | – | % | 0.8809 | schematic |
+| function | ≤ 2.5 | 1.861 | 1.619 | 0.6992 | % | 0.639 | schematic |
+| code_vs_model | ≤ 4 | 2 | 2 | 1 | steps | 2 | schematic |
+| model_agreement | ≤ 0.3 | 0.1931 | 0.0145 | 0.0124 | % | 0.1069 | schematic |
+| power | ≤ 120 | – | 86.76 | – | uW | 33.24 | schematic |
 | calibration | ≥ 0.99 | 1 to 1 (2) | – | – |  | 0.01 | schematic |
-| startup_settle | ≤ 30 | 28.45 | 19.45 | 18.45 | us | 1.546 | schematic |
-| startup_overshoot | ≤ 2 | 1.342 | 0.3005 | 0.606 | % | 0.6577 | schematic |
+| startup_settle | ≤ 30 | 29.49 | 18.99 | 19.17 | us | 0.5089 | schematic |
+| startup_overshoot | ≤ 2 | 1.139 | 0.2959 | 1.296 | % | 0.7045 | schematic |
 | bias_startup | ≤ 2 | 0.5691 | 0 | 0 | us | 1.431 | schematic |
 | temperature_coefficient | ≤ 250 | 71.76 | 68.45 | 66.34 | ppm/C | 178.2 | schematic |
 | temperature_coefficient_stretch | ≤ 100 (stretch) | 71.76 | 68.45 | 66.34 | ppm/C | – | schematic |
@@ -214,9 +221,13 @@ values shown.
 | search_waits_for_ready | ≤ 0 | – | 0 | – |  | 0 | configured |
 | lock_waits_for_wake | ≤ 0 | – | 0 | – |  | 0 | configured |
 | range_margin | ≥ 1 | 3.074 | 26.21 | 4.038 | % | 2.074 | schematic |
-| clk_out_period_ripple | ≤ 1 | 0.3057 | 0.2431 | 0.4757 | % | 0.5243 | schematic |
+| clk_out_period_ripple | ≤ 1 | 0.3336 | 0.2272 | 0.4538 | % | 0.5462 | schematic |
 | phi1_whole_cycles | ≥ 6.99 and ≤ 7.01 | 6.997 | 6.995 | 6.995 |  | 0.00512 | schematic |
 | supply_step_release | ≤ 0 | 0 | 0 | 0 |  | 0 | schematic |
+| startup_settle_high_supply | ≤ 30 | 20.47 to 22.75 (2) | – | – | us | 7.251 | schematic |
+| startup_overshoot_high_supply | ≤ 2 | 0.3913 to 0.436 (2) | – | – | % | 1.564 | schematic |
+| startup_settle_hot_low_supply | ≤ 30 | 23.07 | 18.25 | – | us | 6.929 | schematic |
+| startup_overshoot_hot_low_supply | ≤ 2 | 0.2503 | 0.3294 | – | % | 1.671 | schematic |
 | ramp_code_kept | ≤ 0 | – | 0 | 0 | steps | 0 | schematic |
 | converter_step | ≤ 0.7 | 0.6936 | 0.6851 | 0.6784 | % | 0.0064 | layout |
 | converter_span | ≥ 30 | 30.62 | 30.42 | 30.17 | % | 0.1745 | layout |
@@ -225,8 +236,11 @@ values shown.
 parameters from each sample's own block runs. `code_vs_model` and `model_agreement` compare the
 model with the whole bench's transistors at the same corner and tap, and the flow rows come from
 OpenSTA on the routed logic ("configured" in the table). `range_margin`, `clk_out_period_ripple`,
-`phi1_whole_cycles`, `search_waits_for_ready`, `lock_waits_for_wake`, `supply_step_release` and
-`ramp_code_kept` are the project's own rows, and `converter_step` and `converter_span` judge the
+`phi1_whole_cycles`, `search_waits_for_ready`, `lock_waits_for_wake`, `supply_step_release`,
+`ramp_code_kept` and the four start-up rows at the crossings (`startup_settle_high_supply`,
+`startup_overshoot_high_supply`, `startup_settle_hot_low_supply` and
+`startup_overshoot_hot_low_supply`, run by the `startup_crossing` bench with vddd at the level of
+vdda) are the project's own rows, and `converter_step` and `converter_span` judge the
 drawn converter alone, with V_F held at V_REF. Plots drawn by `doc/plots.py` from the same run are
 in `doc/plots/`, with the layout.
 
@@ -241,31 +255,34 @@ OpenROAD flow's processes.
 
 | Bench | Wall minutes | CPU minutes |
 |---|---|---|
-| namtick/spec/whole | 41.1 | 107.4 |
-| namtick/spec/startup | 24.3 | 56.4 |
-| namtick/spec/supply | 23.6 | 52.1 |
-| namtick/spec/tuning | 15.6 | 48.7 |
-| namtick_converter/spec/converter | 5.9 | 9.3 |
-| namtick/spec/model_cal | 6.8 | 7.8 |
-| namtick/spec/tc | 3.2 | 3.9 |
-| namtick/spec/clockgen | 2.3 | 3.7 |
-| namtick/faults/bias_startup_dead | 0.6 | 1.0 |
+| namtick/spec/whole | 33.8 | 92.3 |
+| namtick/spec/startup | 32.5 | 79.1 |
+| namtick/spec/startup_crossing | 17.8 | 65.7 |
+| namtick/spec/supply | 25.0 | 48.7 |
+| namtick/spec/tuning | 14.0 | 44.3 |
+| namtick_converter/spec/converter | 5.6 | 8.7 |
+| namtick/spec/model_cal | 6.6 | 6.9 |
+| namtick/spec/tc | 3.0 | 3.7 |
+| namtick/spec/clockgen | 1.9 | 2.9 |
 | namtick/spec/bias | 0.5 | 0.8 |
-| namtick_converter/drc | 0.7 | 0.6 |
-| namtick/spec/integrator | 0.6 | 0.5 |
-| namtick_converter/cells/namtick_converter | 0.4 | 0.4 |
+| namtick/faults/bias_startup_dead | 0.5 | 0.8 |
+| namtick_converter/drc | 0.8 | 0.7 |
+| namtick/spec/integrator | 0.5 | 0.4 |
 | namtick_converter/faults/layout_bit0_pair | 0.3 | 0.3 |
 | namtick/cells/namtick_converter | 0.3 | 0.3 |
+| namtick_converter/cells/namtick_converter | 0.3 | 0.3 |
 | namtick/spec/model_ramp | 0.1 | 0.1 |
-| namtick/spec/flow | 3.6 | 0.0 |
+| namtick/spec/flow | 2.4 | 0.0 |
+| namtick/spec/resistors | 0.0 | 0.0 |
 | namtick/spec/taps | 0.0 | 0.0 |
-| all | 46.4 | 293.2 |
+| all | 58.0 | 355.8 |
 
-The sign-off's simulations took 293.2 CPU minutes in this run. The whole bench took 32.3, 36.3
-and 41.1 CPU minutes at ss_cold, tt and ff_hot (ngspice's own analysis time); the same deck took
-32.0, 32.6 and 34.7 in the run of 4a7d12e, so the cost of a run moves by up to a sixth with the
-load on the machine. The calibration samples took about 6.8 minutes on the cores left beside the
-whole bench; most of their runs last under 2 s and are missing from the table.
+The sign-off's simulations took 355.8 CPU minutes in this run. The whole bench took 28.9, 30.9
+and 33.8 CPU minutes at ss_cold, tt and ff_hot (ngspice's own analysis time), and the start-up
+bench 19.3, 32.4 and 27.7. The start-up bench now simulates 60 us before its supply steps, and the
+four `startup_crossing` runs took 15.3 to 17.4 CPU minutes each. The calibration samples took about
+6.6 minutes on the cores left beside the whole bench; most of their runs last under 2 s and are
+missing from the table.
 
 ### CI time
 
@@ -273,9 +290,9 @@ Three clean-clone CI runs with the model, the logic bench and the flow all ended
 took longer than 45 minutes: 2704 s on 4a7d12e, 2794 s on 6f091c7 (one OpenBLAS thread a process,
 shorter VCO runs in the calibration samples, pytest beside the sign-off) and 2908 s on 8d27164,
 which also split the tuning bench into two chains side by side and was reverted, since the extra
-processes slowed the whole bench to 43.6 minutes of wall time. In each run the last bench was the
-tuning bench or the whole bench, after some 35 minutes in which all eight cores were busy. CI's
-time stays on the pending list as `ci-time`.
+processes slowed the whole bench to 43.6 minutes of wall time. The run of 175393c took 3489 s and
+355.8 CPU minutes of simulation against 293.2 in the run of 6f091c7, most of the difference in the
+start-up rows at the crossings (65.7 CPU minutes) and the start-up bench's longer window. CI's time stays on the pending list as `ci-time`.
 
 ## Using it
 
@@ -301,6 +318,7 @@ Longer runs are make targets whose results are recorded in `doc/results/`:
 | `make whole-tight` | the whole bench at tt at its own tolerance set and at reltol 3e-5 with 0.25 ns (`whole_tight_tt.txt`; the recorded pair of runs is `whole_tight_tt.rst`) |
 | `make code-step` | the frequency error in 4 us windows after a code step of 64 to 32 and back at tt, on held code lines (`code_step.txt`; the recorded run and the attempts are `code_step.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`crossings.rst`) |
+| `make startup-crossings` | start-up at code 64 at the twelve crossings of process, supply and temperature (`startup_crossings.rst`) |
 | `make wake` | start-up at the kept codes 0 and 127 at ss_cold and ff_hot, as at a wake (`wake.rst`) |
 | `make vco-curve` | the VCO tuning curve at ss_cold and ff_hot |
 | `make layout layout-png` | the converter GDS under build/layout and its picture in `doc/plots/layout.png` |
