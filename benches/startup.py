@@ -144,8 +144,7 @@ def clock_edges(plot: measure.RawPlot) -> np.ndarray:
 
 def divider_cycles(edges: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Start, end and mean frequency of each run of 16 clock periods from the first edge."""
-    groups = (len(edges) - 1) // 16
-    marks = edges[: groups * 16 + 1 : 16]
+    marks = measure.cycle_marks(edges)
     return marks[:-1], marks[1:], 16 / np.diff(marks)
 
 

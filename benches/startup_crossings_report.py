@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from rst_table import list_table
+
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$", re.MULTILINE)
 CPU = re.compile(r"^startup code 64: analysis CPU time ([0-9.]+) minutes$", re.MULTILINE)
 COLUMNS = [("tap", "Tap", 0), ("final_mhz", "Final (MHz)", 3), ("ready_us", "ready (us)", 2),
@@ -64,18 +66,9 @@ def main() -> int:
         "``startup_overshoot_high_supply``, ``startup_settle_hot_low_supply`` and",
         "``startup_overshoot_hot_low_supply``).",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Process",
-        "     - Passives",
-        "     - Temperature (C)",
-        "     - vdda (V)",
     ]
-    lines += [f"     - {title}" for _, title, _ in COLUMNS]
-    for cells in rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
+    titles = ["Process", "Passives", "Temperature (C)", "vdda (V)"]
+    lines += list_table(titles + [title for _, title, _ in COLUMNS], rows)
     lines += [
         "",
         f"The twelve runs took {min(minutes):.1f} to {max(minutes):.1f} CPU minutes each. "

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from rst_table import list_table
+
 CORNERS = ("ss_cold", "ff_hot")
 CODES = (0, 127)
 COLUMNS = [("final_mhz", "Final (MHz)", 3), ("ready_us", "ready (us)", 2),
@@ -55,17 +57,8 @@ def main() -> int:
         "highest divider cycle above it. ready and release are the bias flag and the start-up",
         "cell's release.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Corner",
-        "     - Tap",
-        "     - Code",
     ]
-    lines += [f"     - {title}" for _, title, _ in COLUMNS]
-    for cells in rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
+    lines += list_table(["Corner", "Tap", "Code"] + [title for _, title, _ in COLUMNS], rows)
     lines += [
         "",
         f"The four runs took {min(minutes):.1f} to {max(minutes):.1f} CPU minutes each.",

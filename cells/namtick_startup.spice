@@ -5,9 +5,9 @@
 
 * vc preset, on until release
 * The VCO locks with vc about a pfet threshold below vdda, so vpre_c is vdda less the drop of six
-* lvt pfet diodes at about 3 uA each. Without a resistor in series its slope against vdda is near
+* lvt pfet diodes at 2 to 4.5 uA each. Without a resistor in series its slope against vdda is near
 * one, which keeps the VCO below lock at 1.95 V as well as at 1.5 V. The diodes are stiff (about
-* 2 kOhm), because C_INT draws a few microamps from vc while the supply ramps, and a 12 kOhm
+* 1.5 kOhm), because C_INT draws a few microamps from vc while the supply ramps, and a 12 kOhm
 * source let vc lag the ramp by 50 mV at ss, -40 C, 1.95 V, where the clock then ran 12% fast.
 xrv0 vpre_c vpre_c vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six units, sets the preset's drop
 xrv1 vpre_c vpre_c vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

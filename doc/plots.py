@@ -21,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from namtick import measure  # noqa: E402
 from results_table import read_figures  # noqa: E402
-from startup import SETTLED, clock_edges  # noqa: E402
+from startup import SETTLED, clock_edges, divider_cycles  # noqa: E402
 
 CORNERS = ["ss_cold", "tt", "ff_hot"]
 OUT = Path(__file__).resolve().parent / "plots"
@@ -66,8 +66,8 @@ def startup(spec: Path, run: str) -> None:
         # the start-up window only, before the supply steps
         plot = measure.read_raw(spec / "startup" / corner / "startup.raw")
         edges = clock_edges(plot)
-        marks = edges[edges <= SETTLED][::16]
-        axes.plot(marks[:-1] * 1e6, 16 / np.diff(marks) / 1e6, label=corner)
+        starts, _, freqs = divider_cycles(edges[edges <= SETTLED])
+        axes.plot(starts * 1e6, freqs / 1e6, label=corner)
     finish(figure, axes, "time from the start of the supply ramp (us)",
            "divider-cycle frequency (MHz)", "Start-up at code 64, extracted converter (startup bench)",
            "startup.png", run)

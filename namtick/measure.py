@@ -254,13 +254,17 @@ def period_frequencies(time, wave, threshold: float, edge: str = "rising"):
     return found[:-1], 1.0 / np.diff(found)
 
 
+def cycle_marks(edges, divide: int = 16) -> np.ndarray:
+    """The edges that start and end every whole group of divide periods, from the first edge."""
+    groups = (len(edges) - 1) // divide
+    return edges[: groups * divide + 1 : divide]
+
+
 def cycle_frequencies(time, wave, threshold: float, divide: int = 16, edge: str = "rising"):
     """Start time and mean frequency of every whole group of divide periods."""
     if divide < 1:
         raise MeasureError("divide must be at least 1")
-    found = _edges(time, wave, threshold, edge, divide + 1, "divider cycles")
-    groups = (len(found) - 1) // divide
-    marks = found[: groups * divide + 1 : divide]
+    marks = cycle_marks(_edges(time, wave, threshold, edge, divide + 1, "divider cycles"), divide)
     return marks[:-1], divide / np.diff(marks)
 
 
